@@ -1,43 +1,12 @@
 * kuijk core: q1 one unit, q2 eight units, matched res_xhigh_po units
 .subckt bgr_core VREF VSS INA INB EMIT
 
-* ra: fifteen units, vref to ina
-XRA1 VREF na1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15 ; unit 10.9k, 2.85 um wide for ratio matching
-XRA2 na1 na2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRA3 na2 na3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRA4 na3 na4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRA5 na4 na5 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRA6 na5 na6 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRA7 na6 na7 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRA8 na7 na8 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRA9 na8 na9 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRA10 na9 na10 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRA11 na10 na11 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRA12 na11 na12 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRA13 na12 na13 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRA14 na13 na14 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRA15 na14 INA VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-
-* rb: fifteen units, vref to inb
-XRB1 VREF nb1 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRB2 nb1 nb2 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRB3 nb2 nb3 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRB4 nb3 nb4 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRB5 nb4 nb5 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRB6 nb5 nb6 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRB7 nb6 nb7 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRB8 nb7 nb8 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRB9 nb8 nb9 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRB10 nb9 nb10 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRB11 nb10 nb11 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRB12 nb11 nb12 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRB13 nb12 nb13 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRB14 nb13 nb14 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XRB15 nb14 INB VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-
-* r1 fixed part: two units; with the ladder at code 00h, ra/r1 is about 9.1
-XR11 INB n11 VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
-XR12 n11 EMIT VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15
+* the 32 drawn unit stripes (2.85 by 15 um, 10.9k) are simulated as one instance per resistor, because every
+* res_xhigh_po instance costs time at each step; the body mismatch of one instance of the whole area equals that
+* of its series units, and the length adds 0.066 um a joint for the two heads that each joint has in the layout
+XRA VREF INA VSS sky130_fd_pr__res_xhigh_po w=2.85 l=225.92 ; ra, fifteen units; 2.85 um wide for ratio matching
+XRB VREF INB VSS sky130_fd_pr__res_xhigh_po w=2.85 l=225.92 ; rb, fifteen units
+XR1 INB EMIT VSS sky130_fd_pr__res_xhigh_po w=2.85 l=30.07 ; r1 fixed part, two units; with the ladder at code 00h, ra/r1 is about 9.1
 
 * resistor dummies, one at each end of the row
 XRD1 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=15

@@ -1,5 +1,5 @@
 * power-on reset comparator
-.subckt por VDD VSS VDDL VREF VPB REG RSTB
+.subckt por VDD VSS VDDL VREF VPB REG RSTB SEL3 SEL4 SEL5 RELEASE
 
 * supply divider, 3.5 Mohm of 1.41 um wide poly for 0.17% tap sigma
 * XMHYS shorts XRH while the comparator reads high, which moves the tap from 0.180 to 0.191 of VDD
@@ -62,18 +62,18 @@ XMI4N waiting hold_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.12
 * release latch, release = not (below or (waiting and release_n)), minimum devices
 * reg gates only the rise, and once released only below clears the latch
 XMAPA aoi_mid below VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAPB release waiting aoi_mid VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAPC release release_n aoi_mid VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMANA release below VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMANB release waiting aoi_low VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAPB RELEASE waiting aoi_mid VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAPC RELEASE release_n aoi_mid VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMANA RELEASE below VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMANB RELEASE waiting aoi_low VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMANC aoi_low release_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI6P release_n release VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI6N release_n release VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI6P release_n RELEASE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI6N release_n RELEASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vddl output
-* reset_low is pulled to VDDL whenever release is missing, including VDD at 0 V
-XMLP1 reset_low release VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, only subthreshold with VDD 0.4 V under VDDL
-XMLN1 reset_low release VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wins over XMLP1 once release passes 0.8 V
+* reset_low is pulled to VDDL whenever the release is missing, including VDD at 0 V
+XMLP1 reset_low RELEASE VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, only subthreshold with VDD 0.4 V under VDDL
+XMLN1 reset_low RELEASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wins over XMLP1 once the release passes 0.8 V
 XMLP2 RSTB reset_low VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the loader reset and its wire
 XMLN2 RSTB reset_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -85,7 +85,7 @@ Cwire_ref_quarter ref_quarter VSS 5f
 Cwire_stage1 stage1 VSS 2f
 Cwire_decide decide VSS 2f
 Cwire_hold_drive hold_drive VSS 2f
-Cwire_release release VSS 3f
+Cwire_release RELEASE VSS 3f
 Cwire_reset_low reset_low VSS 3f
 Cwire_rstb RSTB VSS 10f
 .ends

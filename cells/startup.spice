@@ -3,8 +3,8 @@
 
 * divider, each body on its source so the three drops are equal
 XMD1 n2 n2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6 ; tens of na at 3.3 v
-XMD2 THIRD n1 n2 n2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMD3 VSS VSS THIRD n1 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMD2 THIRD THIRD n2 n2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMD3 VSS VSS THIRD THIRD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
 * capacitors hold the ratio while the diodes carry femtoamps, slow and cold
 XCD1 VDD n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCD2 n2 THIRD sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -1,79 +1,28 @@
-.subckt trim VDD VSS VDDL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 INB EMIT
+.subckt trim VDD VSS VDDL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 INB EMIT SEL3 SEL4 SEL5 RELEASE
 
-* weight 1, 3.2 meg: sixteen units in series
-XR0_1 INB s0_1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7 ; unit 201k, 0.69 um wide; every branch is built from it, so the weights hold at every corner
-XR0_2 s0_1 s0_2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR0_3 s0_2 s0_3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR0_4 s0_3 s0_4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR0_5 s0_4 s0_5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR0_6 s0_5 s0_6 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR0_7 s0_6 s0_7 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR0_8 s0_7 s0_8 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR0_9 s0_8 s0_9 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR0_10 s0_9 s0_10 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR0_11 s0_10 s0_11 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR0_12 s0_11 s0_12 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR0_13 s0_12 s0_13 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR0_14 s0_13 s0_14 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR0_15 s0_14 s0_15 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR0_16 s0_15 drain0 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-
-* weight 2: eight units in series
-XR1_1 INB s1_1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR1_2 s1_1 s1_2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR1_3 s1_2 s1_3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR1_4 s1_3 s1_4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR1_5 s1_4 s1_5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR1_6 s1_5 s1_6 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR1_7 s1_6 s1_7 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR1_8 s1_7 drain1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-
-* weight 4: four units in series
-XR2_1 INB s2_1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR2_2 s2_1 s2_2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR2_3 s2_2 s2_3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR2_4 s2_3 drain2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
+* each series string of drawn 0.69 by 63.7 um units (201k) is one instance, because every res_xhigh_po
+* instance costs time at each step; one instance of the whole area has the body mismatch of its units, and at
+* this width a joint's two heads make up for the length it loses
+XR0 INB drain0 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1019.2 ; weight 1, sixteen units; one unit everywhere, so the weights hold at every corner
+XR1 INB drain1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=509.6 ; weight 2, eight units
+XR2 INB drain2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=254.8 ; weight 4, four units
 
 * weight 8: two strings of four
-XR3A_1 INB s3a_1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR3A_2 s3a_1 s3a_2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR3A_3 s3a_2 s3a_3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR3A_4 s3a_3 drain3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR3B_1 INB s3b_1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR3B_2 s3b_1 s3b_2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR3B_3 s3b_2 s3b_3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR3B_4 s3b_3 drain3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
+XR3A INB drain3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=254.8
+XR3B INB drain3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=254.8
 
 * weight 16: three strings of three
-XR4A_1 INB s4a_1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR4A_2 s4a_1 s4a_2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR4A_3 s4a_2 drain4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR4B_1 INB s4b_1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR4B_2 s4b_1 s4b_2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR4B_3 s4b_2 drain4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR4C_1 INB s4c_1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR4C_2 s4c_1 s4c_2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR4C_3 s4c_2 drain4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
+XR4A INB drain4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=191.1
+XR4B INB drain4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=191.1
+XR4C INB drain4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=191.1
 
 * weight 32, on at code 00h: six strings of three
-XR5A_1 INB s5a_1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5A_2 s5a_1 s5a_2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5A_3 s5a_2 drain5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5B_1 INB s5b_1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5B_2 s5b_1 s5b_2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5B_3 s5b_2 drain5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5C_1 INB s5c_1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5C_2 s5c_1 s5c_2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5C_3 s5c_2 drain5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5D_1 INB s5d_1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5D_2 s5d_1 s5d_2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5D_3 s5d_2 drain5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5E_1 INB s5e_1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5E_2 s5e_1 s5e_2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5E_3 s5e_2 drain5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5F_1 INB s5f_1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5F_2 s5f_1 s5f_2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
-XR5F_3 s5f_2 drain5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
+XR5A INB drain5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=191.1
+XR5B INB drain5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=191.1
+XR5C INB drain5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=191.1
+XR5D INB drain5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=191.1
+XR5E INB drain5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=191.1
+XR5F INB drain5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=191.1
 
 * resistor dummies, one at each end of the row
 XRD1 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.7
@@ -88,11 +37,18 @@ XSW4 drain4 gate4 EMIT VSS sky130_fd_pr__nfet_05v0_nvt W=96 L=3 ad=27.84 as=27.8
 XSW5A drain5 gate5 EMIT VSS sky130_fd_pr__nfet_05v0_nvt W=96 L=3 ad=27.84 as=27.84 pd=192.6 ps=192.6 ; two halves, the model stops at 100 um
 XSW5B drain5 gate5 EMIT VSS sky130_fd_pr__nfet_05v0_nvt W=96 L=3 ad=27.84 as=27.84 pd=192.6 ps=192.6
 
+* hold the 00h state from the vdd side until the reset releases, because without vddl
+* the shifters would settle by mismatch and open the weight-32 branch
+XPH force RELEASE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
+XNH force RELEASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * level shifters, vddl to vdd
 XPI0 in0_n TRIM0 VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small vddl inverter, it only drives one pull-down gate
 XNI0 in0_n TRIM0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNS0 shift0_n TRIM0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-down wins against the pmos at 5.5 v with only 1.62 v of gate drive
+XNS0 shift0_n TRIM0 enable0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pull-down wins against the pmos at 5.5 v with only 1.62 v of gate drive
+XNE0 enable0 RELEASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the code passes only once released
 XNT0 shift0 in0_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNF0 shift0 force VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; forces trim low while the reset holds
 XPS0 shift0_n shift0 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak cross-coupled load
 XPT0 shift0 shift0_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB0 gate0 shift0_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 30 ns into the largest switch gate at 1.55 v
@@ -100,8 +56,10 @@ XNB0 gate0 shift0_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.
 
 XPI1 in1_n TRIM1 VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNI1 in1_n TRIM1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNS1 shift1_n TRIM1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS1 shift1_n TRIM1 enable1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNE1 enable1 RELEASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNT1 shift1 in1_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNF1 shift1 force VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPS1 shift1_n shift1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPT1 shift1 shift1_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB1 gate1 shift1_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -109,8 +67,10 @@ XNB1 gate1 shift1_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.
 
 XPI2 in2_n TRIM2 VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNI2 in2_n TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNS2 shift2_n TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS2 shift2_n TRIM2 enable2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNE2 enable2 RELEASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNT2 shift2 in2_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNF2 shift2 force VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPS2 shift2_n shift2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPT2 shift2 shift2_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB2 gate2 shift2_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -118,31 +78,43 @@ XNB2 gate2 shift2_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.
 
 XPI3 in3_n TRIM3 VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNI3 in3_n TRIM3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNS3 shift3_n TRIM3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS3 shift3_n TRIM3 enable3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNE3 enable3 RELEASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNT3 shift3 in3_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNF3 shift3 force VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPS3 shift3_n shift3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPT3 shift3 shift3_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB3 gate3 shift3_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNB3 gate3 shift3_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPL3 SEL3 shift3_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; upper bits for the reset tap
+XNL3 SEL3 shift3_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 XPI4 in4_n TRIM4 VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNI4 in4_n TRIM4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNS4 shift4_n TRIM4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS4 shift4_n TRIM4 enable4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNE4 enable4 RELEASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNT4 shift4 in4_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNF4 shift4 force VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPS4 shift4_n shift4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPT4 shift4 shift4_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB4 gate4 shift4_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNB4 gate4 shift4_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPL4 SEL4 shift4_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNL4 SEL4 shift4_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 XPI5 in5_n TRIM5 VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNI5 in5_n TRIM5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNS5 shift5_n TRIM5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS5 shift5_n TRIM5 enable5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNE5 enable5 RELEASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNT5 shift5 in5_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNF5 shift5 force VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPS5 shift5_n shift5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPT5 shift5 shift5_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * trim5 drives the weight-32 switch inverted, so the buffer takes the true side
 XPB5 gate5 shift5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNB5 gate5 shift5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPL5 SEL5 shift5_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNL5 SEL5 shift5_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load, dropped when drawn
 Cwire_inb INB VSS 10f
@@ -153,4 +125,7 @@ Cwire_gate2 gate2 VSS 5f
 Cwire_gate3 gate3 VSS 5f
 Cwire_gate4 gate4 VSS 5f
 Cwire_gate5 gate5 VSS 5f
+Cwire_sel3 SEL3 VSS 5f
+Cwire_sel4 SEL4 VSS 5f
+Cwire_sel5 SEL5 VSS 5f
 .ends trim

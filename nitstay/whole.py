@@ -1,0 +1,75 @@
+import shutil
+
+from nitstay.bench import BenchError, ROOT, preamble
+from nitstay.trim import code_to_word
+
+LOGIC_IMAGE = ROOT / "build" / "logic" / "loader_cosim.vvp"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def copy_logic(directory):
+    if not LOGIC_IMAGE.is_file():
+        raise BenchError(f"{LOGIC_IMAGE} is missing; run make first")
+    shutil.copyfile(LOGIC_IMAGE, directory / "loader.vvp")
+
+
+def deck(title, code, vdd_points, vddl_points, vddl, tstop, probes, columns, lets=(), wave="wave.txt",
+         maximum_step=0.2e-6):
+    """Whole circuit with the loader and memory model under Icarus in d_cosim.
+
+    probes are the vectors saved, lets the vectors made from them, and columns
+    those written to the wave file, in order.
+    """
+    word = code_to_word(code)
+    bits = "\n".join(f"Vcode{bit} code{bit} 0 {vddl if word >> bit & 1 else 0}" for bit in range(6))
+    derived = "\n".join(f"let {name} = {expression}" for name, expression in lets)
+    return f"""{title}
+{preamble()}
+* gear and a tight tolerance, because the release latch can flip on a large trapezoidal step
+.options method=gear reltol=1e-4
+Xtop vdd 0 vddl vref rstb t0 t1 t2 t3 t4 t5 nitstay
+Rload vref 0 1Meg
+Cload vref 0 2p
+Vdd vdd_source 0 {pwl(vdd_points)}
+Rsupply vdd_source vdd 10
+Vddl vddl 0 {pwl(vddl_points)}
+
+* stored code
+{bits}
+
+* 1 mhz clock with 5 ns edges through 1 kohm
+Vclock clock_source 0 pulse(0 {vddl} 0.5u 5n 5n 0.495u 1u)
+Rclock clock_source clock 1k
+Crstb_load rstb 0 10f
+
+* loader and memory model under icarus; the thresholds are equal because a level
+* between them reads as x, and verilog counts 0 to x as a rising clock edge
+.model to_logic adc_bridge in_low={vddl / 2} in_high={vddl / 2} rise_delay=1n fall_delay=1n
+.model to_analog dac_bridge out_low=0 out_high={vddl} t_rise=5n t_fall=5n
+.model loader_logic d_cosim simulation="ivlng" sim_args=["loader.vvp"]
+Ain [clock rstb code5 code4 code3 code2 code1 code0]
++ [clock_d rstb_d code5_d code4_d code3_d code2_d code1_d code0_d] to_logic
+Aloader [code5_d code4_d code3_d code2_d code1_d code0_d rstb_d clock_d]
++ [read_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] loader_logic
+Aout [read_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [read_o trim5_o trim4_o trim3_o trim2_o trim1_o trim0_o] to_analog
+Rread read_o nvm_read 1k
+Rt5 trim5_o t5 1k
+Rt4 trim4_o t4 1k
+Rt3 trim3_o t3 1k
+Rt2 trim2_o t2 1k
+Rt1 trim1_o t1 1k
+Rt0 trim0_o t0 1k
+Cread nvm_read 0 20f
+
+.control
+save {" ".join(probes)}
+tran 10n {tstop:.6g} 0 {maximum_step:.6g} uic
+{derived}
+wrdata {wave} {" ".join(columns)}
+.endc
+.end
+"""

@@ -168,3 +168,15 @@ rows failed at 3 sigma. The loop crosses over near 0.25 MHz, so a step needs
 about 6 us to settle to 0.01 %. The testbench went back to 5 us a code; the
 settling still adds about 0.004 % sigma to the step figures, which a longer
 code time would remove at the cost of CI time.
+
+DC sweep of the trim code
+-------------------------
+
+To cut the cost of the trim testbench, the 64 codes were tried as one DC
+sweep from a transient operating point (``optran``), with the code bits made
+from a swept source. The steps alternated between 2.7 and 3.3 mV for some 30
+codes after each large jump, because each point started from the last one and
+carried a slowly decaying error, and one start latched VREF at the supply.
+The trim testbench stays a transient. Its cost was cut instead by simulating
+each series string of resistor units as one instance, which took a nominal
+run at tt from 131 to 53 s.

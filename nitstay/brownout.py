@@ -8,26 +8,27 @@ COLUMNS = ["vdd", "vref", "rstb", "nvm_read"] + BITS
 PROBES = [f"v({name})" for name in COLUMNS]
 
 # supply steps: (duration, target) from the end of the power-up
-SLOW = 2.5e3
+SLOW = 4e3
 BROWNOUT = [
-    (31e-6, 1.76),
-    (0.26 / SLOW, 1.50),
-    (0.28 / SLOW, 1.78),
-    (45e-6, 1.78),
+    (16e-6, 1.70),
+    (0.18 / SLOW, 1.52),
+    (0.24 / SLOW, 1.76),
+    (40e-6, 1.76),
     (15e-6, 3.3),
     (5e-6, 3.3),
     (2e-6, 1.45),
     (3e-6, 1.45),
     (10e-6, 3.3),
-    (60e-6, 3.3),
+    (50e-6, 3.3),
     (2e-6, 1.5),
     (3e-6, 1.5),
     (4.0 / 185e3, 5.5),
-    (60e-6, 5.5),
+    (50e-6, 5.5),
 ]
 # the slow fall and rise through the thresholds are the second and third steps
 SLOW_STEPS = (1, 2)
 LOADED_AT = 85e-6
+EDGE = 1e-6
 
 
 def plan(order, vddl, brownout):
@@ -75,7 +76,10 @@ def figures_of_run(table, vddl, code, window):
         raise ValueError("the loader never reads the memory")
     untrimmed = value_at(times, table["vref"], reads[0])
 
-    before = [value for time, value in zip(times, table["rstb"]) if time < rises[0]]
+    # the release edge itself is left out of the peak
+    before = [value for time, value in zip(times, table["rstb"]) if time < rises[0] - EDGE]
+    if not before:
+        raise ValueError("RSTB rises at the start of the run")
     errors = [abs(value_at(times, table["vref"], rise) - untrimmed) / untrimmed for rise in rises]
 
     missed = 0

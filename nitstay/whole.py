@@ -40,8 +40,9 @@ Vddl vddl 0 {pwl(vddl_points)}
 * stored code
 {bits}
 
-* 1 mhz clock with 5 ns edges through 1 kohm
-Vclock clock_source 0 pulse(0 {vddl} 0.5u 5n 5n 0.495u 1u)
+* 1 mhz clock with edges of about 25 ns through 1 kohm; a pulse source restarts the timestep
+* at each of its corners, which took two thirds of the run time, and this source has none
+Bclock clock_source 0 v = {vddl / 2} - {vddl / 2} * tanh(20 * sin(6.283185307e6 * time))
 Rclock clock_source clock 1k
 Crstb_load rstb 0 10f
 

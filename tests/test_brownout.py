@@ -69,6 +69,9 @@ def test_rstb_peak_before_release():
     events = [(5e-6, 0.15, 0, False), (6e-6, 0.0, 0, False), (20e-6, VDDL, 0, False),
               (30e-6, VDDL, VDDL, False), (31e-6, VDDL, 0, True)]
     assert figures_of_run(run(events), VDDL, 31, None)["rstb_peak_v"] == pytest.approx(0.15)
+    # the release edge is not a peak before the release
+    events = [(20e-6, 0.5, 0, False), (20.1e-6, VDDL, 0, False), (30e-6, VDDL, VDDL, False), (31e-6, VDDL, 0, True)]
+    assert figures_of_run(run(events), VDDL, 31, None)["rstb_peak_v"] == pytest.approx(0.0)
 
 
 def test_hysteresis_on_the_slow_ramp():
@@ -96,8 +99,8 @@ def test_plan_orders():
     assert vddl[1] == (30e-6, 0.0) and vddl[-1] == (32e-6, VDDL)
     assert vdd[-1][1] == 5.5
     start, end = window
-    assert [value for time, value in vdd if time == start] == [1.76]
-    assert [value for time, value in vdd if time == end] == [1.78]
+    assert [value for time, value in vdd if time == start] == [1.70]
+    assert [value for time, value in vdd if time == end] == [1.76]
     vdd, vddl, window = plan("before", VDDL, False)
     assert window is None and vdd[1] == (10e-6, 0.0) and vddl[-1] == (2e-6, VDDL)
     with pytest.raises(ValueError):

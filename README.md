@@ -7,18 +7,15 @@ This is the first cut: every block is transistors, simulated as schematics with 
 ## Block diagram
 
 ```
- VDD 1.8 to 5.5 V                                                   VDDL 1.8 V
-   |                                                                   |
-   +--> startup ------------+ VPB                                      |
-   |    (VDD/3 divider,     |                                          |
-   |     MP0 against MN0)   v                                          |
-   +--> bgr_amp ---------> VPB ----> por (tail from VPB, REG) --RSTB--->+--> trim_loader --> TRIM[5:0]
-   |    native pair,        |          VDD tap against VREF/4          |        ^              |
-   |    folded cascode,     |                                          |   memory read port    |
-   |    MPOUT ------------- VREF ------------------------> VREF (2 pF, 1 Mohm)                 |
-   |        ^ INB  ^ INA                                                                       |
-   |    bgr_core: Q1 under RA, eight Q2 under RB and R1                                        |
-   |              R1 in parallel with the trim ladder (level shifters VDDL to VDD) <-----------+
+ VDD 1.8 to 5.5 V                                                         VDDL 1.8 V
+   |                                                                          |
+   +--> startup --(VPB, FORMED, THIRD)--+                                     |
+   |                                    v                                     |
+   +--> bgr_amp --(VPB)--> detector --REG--> por --RSTB---------------------->+--> trim_loader --> TRIM[5:0]
+   |     ^  ^   \                        ^    ^ SEL3..5 (VDD domain)  ^           ^               |
+   |   INA INB   VREF -------------------+----|-----------> VREF (2 pF, 1 Mohm)   memory read port |
+   |     |  |     | (VCORE joined at top)     | RELEASE                                            |
+   |    bgr_core (Kuijk, PNP 1:8) <-- R1 || trim ladder <-- level shifters VDDL to VDD <-----------+
   VSS
 ```
 
@@ -28,8 +25,8 @@ This is the first cut: every block is transistors, simulated as schematics with 
 | bgr_amp | cells/bgr_amp.spice | VDD VSS INP INN VPB VREF THIRD |
 | startup | cells/startup.spice | VDD VSS VPB FORMED THIRD |
 | core | cells/core.spice | VDD VSS VREF VCORE VPB INA INB EMIT REG |
-| por | cells/por.spice | VDD VSS VDDL VREF VPB REG RSTB |
-| trim | cells/trim.spice | VDD VSS VDDL TRIM0 to TRIM5 INB EMIT |
+| por | cells/por.spice | VDD VSS VDDL VREF VPB REG RSTB SEL3 SEL4 SEL5 RELEASE |
+| trim | cells/trim.spice | VDD VSS VDDL TRIM0 to TRIM5 INB EMIT SEL3 SEL4 SEL5 RELEASE |
 | nitstay | cells/nitstay.spice | VDD VSS VDDL VREF RSTB TRIM0 to TRIM5 |
 | trim_loader | rtl/trim_loader.sv | clk rst_n nvm_data[5:0] nvm_read trim[5:0] |
 

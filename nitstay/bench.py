@@ -12,6 +12,10 @@ set numdgt=10
 set ngbehavior=hsa
 """
 ERROR = re.compile(r"^(Error|ERROR)\b|Simulation interrupted|mismatched XSPICE|Unable to open", re.MULTILINE)
+# Icarus under d_cosim reports when ngspice rejects a step that the logic had already passed; the
+# logic then runs ahead by that step, which is harmless while it is well under the bridges' 1 ns delays
+REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!\n?", re.MULTILINE)
+LARGEST_REVERSAL = 0.1e-9
 
 
 class BenchError(RuntimeError):
@@ -58,11 +62,20 @@ def run_deck(directory, name, text, timeout=1800):
     log.write_text(output)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    found = ERROR.search(output)
-    if found:
-        line = output[found.start():].splitlines()[0]
-        raise BenchError(f"{name}: {line.strip()} (see {log})")
+    check_log(output, f"{name} (see {log})")
     return output
+
+
+def check_log(output, where):
+    """Fail on any error line of an ngspice log but small time reversals of the logic."""
+    for ahead, target in REVERSAL.findall(output):
+        if float(ahead) - float(target) > LARGEST_REVERSAL:
+            raise BenchError(f"{where}: the logic ran {float(ahead) - float(target):.3g} s ahead of ngspice")
+    remaining = REVERSAL.sub("", output)
+    found = ERROR.search(remaining)
+    if found:
+        line = remaining[found.start():].splitlines()[0]
+        raise BenchError(f"{where}: {line.strip()}")
 
 
 def measured(output, name):

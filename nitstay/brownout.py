@@ -12,6 +12,8 @@ SLOW = 4e3
 BROWNOUT = [
     (16e-6, 1.70),
     (0.18 / SLOW, 1.52),
+    (10e-6, 1.40),
+    (10e-6, 1.52),
     (0.24 / SLOW, 1.76),
     (40e-6, 1.76),
     (15e-6, 3.3),
@@ -25,8 +27,9 @@ BROWNOUT = [
     (4.0 / 185e3, 5.5),
     (50e-6, 5.5),
 ]
-# the slow fall and rise through the thresholds are the second and third steps
-SLOW_STEPS = (1, 2)
+# the thresholds are crossed from the second step to the fifth; below 1.52 V the ramp is
+# faster, and only a falling threshold moved far down by the loaded code is met there
+SLOW_STEPS = (1, 4)
 LOADED_AT = 85e-6
 EDGE = 1e-6
 

@@ -6,8 +6,12 @@ Xtop vdd 0 vddl vref rstb t0 t1 t2 t3 t4 t5 nitstay
 Rload vref 0 1Meg
 Cload vref 0 2p
 Crstb rstb 0 20f
-Vdd vdd_source 0 pwl(0 0 10u 0 30u 1.45 430u 1.85 830u 1.45)
+
+* supply, 1 mV/us from 1.5 to 1.79 V and from 1.68 to 1.47 V, fast elsewhere; the fast rise ends
+* more than one hold time below 1.55 V, so an early release still shows
+Vdd vdd_source 0 pwl(0 0 10u 0 30u 1.5 320u 1.79 331u 1.68 541u 1.47)
 Rsupply vdd_source vdd 10
+
 * the logic supply comes up first
 Vddl vddl 0 pwl(0 0 2u {vddl})
 Rt0 t0 0 1k
@@ -17,8 +21,10 @@ Rt3 t3 0 1k
 Rt4 t4 0 1k
 Rt5 t5 0 1k
 
+* steps of 1 us or less through the thresholds, because with 5 us steps the latch flips
+* about 4 mV early on the falling ramp
 .control
-tran 1u 830u uic
+tran 1u 541u uic
 wrdata por_wave.txt v(vdd) v(rstb)
 .endc
 .end

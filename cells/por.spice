@@ -11,12 +11,42 @@ XRF div_3 sense VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.8 ; sets the rising 
 XRB1 sense VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=426.6
 XMHYS div_top below VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; under 2% of XRH at 1.5 V, ss cold
 
-* reference string, four units of 5 Mohm at the narrowest width, 60 nA from VREF
-* ref_quarter sits one unit up; the other taps are there for a later threshold trim
-XRR1 VREF ref_1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=678
-XRR2 ref_1 ref_2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=678
-XRR3 ref_2 ref_quarter VSS sky130_fd_pr__res_xhigh_po w=0.35 l=678
-XRR4 ref_quarter VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=678
+* reference string, 2712 um of the narrowest poly (20 Mohm), 60 nA from VREF
+* a loaded code c moves VREF by c x 0.24 %, so the comparator takes its reference from a fine string
+* of taps, one for each group of eight codes (SEL5..3 = c >> 3). A tap sits at 0.25 / (1 + 0.0024 x centre)
+* of VREF, centre 8g + 3.5, except group 0, which keeps the 00H tap at 0.25 so the untrimmed thresholds stay put
+XRRT VREF tap_m4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1984.2
+XRRM4 tap_m4 tap_m3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.70 ; 0.26836 at tap_m4
+XRRM3 tap_m3 tap_m2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.13 ; 0.26294
+XRRM2 tap_m2 tap_m1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=13.56 ; 0.25773
+XRRM1 tap_m1 tap_0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=7.40 ; 0.25273
+XRRP0 tap_0 tap_1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=18.22 ; 0.25000, the 00H tap
+XRRP1 tap_1 tap_2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.10 ; 0.24328
+XRRP2 tap_2 tap_3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=11.66 ; 0.23882
+XRRB tap_3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=636.0 ; 0.23452 at tap_3
+
+* tap select
+* the comparator input is a gate, so the switches carry no dc current and need no size
+XMSI3P sel3_n SEL3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSI3N sel3_n SEL3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSI4P sel4_n SEL4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSI4N sel4_n SEL4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSI5P sel5_n SEL5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSI5N sel5_n SEL5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT0 pair_01 sel3_n tap_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1 pair_01 SEL3 tap_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2 pair_23 sel3_n tap_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3 pair_23 SEL3 tap_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4 pair_45 sel3_n tap_m4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT5 pair_45 SEL3 tap_m3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT6 pair_67 sel3_n tap_m2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT7 pair_67 SEL3 tap_m1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ0 quad_03 sel4_n pair_01 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ1 quad_03 SEL4 pair_23 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ2 quad_47 sel4_n pair_45 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ3 quad_47 SEL4 pair_67 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH0 reference sel5_n quad_03 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH1 reference SEL5 quad_47 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail bias
 XMB1 bias_mid VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; two unit copies in series, half the unit current
@@ -26,7 +56,7 @@ XMTAIL tail bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 ad=1.45 as=1.45 
 
 * comparator, stage1 is high while VDD is below the threshold
 XM1 stage1 sense tail VSS sky130_fd_pr__nfet_05v0_nvt W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 160 um2 for 0.3 mV sigma, wide to hold the tail above 0.12 V at ss cold
-XM2 mirror ref_quarter tail VSS sky130_fd_pr__nfet_05v0_nvt W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matches XM1
+XM2 mirror reference tail VSS sky130_fd_pr__nfet_05v0_nvt W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matches XM1
 XMP1 mirror mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; long for offset, small to limit the lag on a ramp
 XMP2 stage1 mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches XMP1
 
@@ -42,7 +72,36 @@ XMWEAK decide VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=2 ad=0.29 as=0.29 pd
 XMI1P below decide VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
 XMI1N below decide VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* reg hold timer
+* supply slew detector
+* the capacitor current, doubled, is compared with a copy of the core current, so quiet falls while VDD
+* rises faster than about 30 mV/us. The 300 us ramp to 5.5 V (18 mV/us) must stay below the 3-sigma
+* low end at every corner, or its release would wait for the end of the ramp
+XCS slew VDD sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 1.9 pF
+XMSD slew slew VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode, 32 um2 for 4% copy sigma
+XMSM quiet slew VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice XMSD
+XMSP quiet VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 150 nA at every corner
+* XMSC supplies the capacitor current while VDD falls and holds slew at the diode's knee with about
+* 10 nA standing, so that a fast rise right after a dip is seen within about 70 mV instead of 1 V
+XMSC VDD clamp_gate slew VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XMSB1
+XMSB1 clamp_gate clamp_gate clamp_mid VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native, so the stack fits under 1.45 V at ss cold
+XMSB2 clamp_mid clamp_mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XMSD, slew rests at clamp_mid
+XMSR clamp_gate VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 10 nA
+
+* logic supply detector, vddl_low is high while VDDL is under about 0.8 V
+XMVP vddl_low VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=2 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; matches XMRI
+XMVN vddl_low VDDL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, so it only wins above its threshold
+XMVIP present vddl_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
+XMVIN present vddl_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold restart, restart = not (reg and present and quiet)
+XMRP1 restart REG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRP2 restart present VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRP3 restart quiet VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN1 restart REG restart_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three in series, twice the inverter width
+XMRN2 restart_1 present restart_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN3 restart_2 quiet VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold timer
 * hold_cap charges until it reaches hold_ref less one native vgs. The hold then follows r times c,
 * and the larger vgs at ss cold offsets the high r and c of that corner
 XMRI hold_ref VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=2 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; about 75 nA, small gate load on VPB
@@ -50,21 +109,21 @@ XRT1 hold_ref VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1017 ; 7.5 Mohm, hold_
 XMCH hold_drive VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=2 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; matches XMRI, the copy current cancels to first order
 XMS hold_drive hold_ref hold_cap VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cuts off with hold_cap near 0.4 V and hold_drive rises
 XCH hold_cap VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 2.9 pF, 15 us at tt
-XMCLR hold_cap reg_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties hold_cap well within a 1 us reg drop
+XMCLR hold_cap restart VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties hold_cap well within a 1 us reg drop
 * hold_drive is cleared directly as well because hold_ref lags the core current at power-up
-XMCLD hold_drive reg_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; only has to beat XMCH
-XMI3P reg_n REG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
-XMI3N reg_n REG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCLD hold_drive restart VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; only has to beat XMCH
 * hold_drive rests near 0.4 V until the timer ends, and this inverter is skewed to read that as low
 XMI4P waiting hold_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI4N waiting hold_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* release latch, release = not (below or (waiting and release_n)), minimum devices
-* reg gates only the rise, and once released only below clears the latch
-XMAPA aoi_mid below VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* release latch, release = not (below or vddl_low or (waiting and release_n)), minimum devices
+* the hold gates only the rise; once released, the comparator or a lost logic supply clears the latch
+XMAPA aoi_top below VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAPD aoi_mid vddl_low aoi_top VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAPB RELEASE waiting aoi_mid VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAPC RELEASE release_n aoi_mid VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMANA RELEASE below VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAND RELEASE vddl_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMANB RELEASE waiting aoi_low VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMANC aoi_low release_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI6P release_n RELEASE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,6 +133,8 @@ XMI6N release_n RELEASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1
 * reset_low is pulled to VDDL whenever the release is missing, including VDD at 0 V
 XMLP1 reset_low RELEASE VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, only subthreshold with VDD 0.4 V under VDDL
 XMLN1 reset_low RELEASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wins over XMLP1 once the release passes 0.8 V
+* below about 1 V of VDDL no pmos conducts, so XCL carries reset_low up with VDDL and XMLN2 holds RSTB low
+XCL reset_low VDDL sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 60 fF, six times the load of reset_low
 XMLP2 RSTB reset_low VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the loader reset and its wire
 XMLN2 RSTB reset_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -81,9 +142,12 @@ XMLN2 RSTB reset_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0
 Cwire_vpb VPB VSS 5f
 Cwire_reg REG VSS 5f
 Cwire_sense sense VSS 5f
-Cwire_ref_quarter ref_quarter VSS 5f
+Cwire_reference reference VSS 5f
 Cwire_stage1 stage1 VSS 2f
 Cwire_decide decide VSS 2f
+Cwire_quiet quiet VSS 2f
+Cwire_vddl_low vddl_low VSS 2f
+Cwire_restart restart VSS 2f
 Cwire_hold_drive hold_drive VSS 2f
 Cwire_release RELEASE VSS 3f
 Cwire_reset_low reset_low VSS 3f

@@ -150,6 +150,7 @@ Cwire_vddl_low vddl_low VSS 2f
 Cwire_restart restart VSS 2f
 Cwire_hold_drive hold_drive VSS 2f
 Cwire_release RELEASE VSS 3f
+Cwire_release_n release_n VSS 2f
 Cwire_reset_low reset_low VSS 3f
 Cwire_rstb RSTB VSS 10f
 .ends

@@ -4,9 +4,7 @@
 * supply divider, 3.5 Mohm of 1.41 um wide poly for 0.17% tap sigma
 * XMHYS shorts XRH while the comparator reads high, which moves the tap from 0.180 to 0.191 of VDD
 XRH VDD div_top VSS sky130_fd_pr__res_xhigh_po w=1.41 l=124.9 ; 0.29 of the bottom leg, 100 mV hysteresis at 1 mV/us
-XRU1 div_top div_1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=568.8 ; upper leg in three equal pieces
-XRU2 div_1 div_2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=568.8
-XRU3 div_2 div_3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=568.8
+XRU div_top div_3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=1706.4 ; upper leg, three drawn units as one instance
 XRF div_3 sense VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.8 ; sets the rising threshold to 1.68 V
 XRB1 sense VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=426.6
 XMHYS div_top below VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; under 2% of XRH at 1.5 V, ss cold

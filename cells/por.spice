@@ -24,7 +24,7 @@ XRRP2 tap_2 tap_3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=11.66 ; 0.23882
 XRRB tap_3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=636.0 ; 0.23452 at tap_3
 
 * tap select
-* the comparator input is a gate, so the switches carry no dc current and need no size
+* the comparator input is a gate, so the switches carry no dc current and are minimum size
 XMSI3P sel3_n SEL3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSI3N sel3_n SEL3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSI4P sel4_n SEL4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -77,17 +77,17 @@ XMI1N below decide VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 a
 XCS slew VDD sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 1.9 pF
 XMSD slew slew VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode, 32 um2 for 4% copy sigma
 XMSM quiet slew VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice XMSD
-XMSP quiet VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 150 nA at every corner
+XMSP quiet VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; sets the threshold, 28 to 37 mV/us over the corners
 * XMSC supplies the capacitor current while VDD falls and holds slew at the diode's knee with about
-* 10 nA standing, so that a fast rise right after a dip is seen within about 70 mV instead of 1 V
+* 10 nA standing, so that a fast rise right after a dip is seen within 0.2 V instead of 1 V
 XMSC VDD clamp_gate slew VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XMSB1
 XMSB1 clamp_gate clamp_gate clamp_mid VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native, so the stack fits under 1.45 V at ss cold
 XMSB2 clamp_mid clamp_mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XMSD, slew rests at clamp_mid
 XMSR clamp_gate VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 10 nA
 
-* logic supply detector, vddl_low is high while VDDL is under about 0.8 V
+* logic supply detector, vddl_low is high while VDDL is under 0.8 to 1.0 V
 XMVP vddl_low VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=2 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; matches XMRI
-XMVN vddl_low VDDL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, so it only wins above its threshold
+XMVN vddl_low VDDL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, a weak pull-down that needs a full threshold of VDDL
 XMVIP present vddl_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
 XMVIN present vddl_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -6,7 +6,7 @@
 .subckt core VDD VSS VREF VCORE VPB INA INB EMIT REG
 
 * blocks
-XAMP VDD VSS INB INA VPB VREF third bgr_amp
+XAMP VDD VSS INB INA VPB VREF third floor bgr_amp
 * vcore is joined to vref at the top level, so a testbench can break the loop there
 XBGR VCORE VSS INA INB EMIT bgr_core
 XSTART VDD VSS VPB FORMED third startup
@@ -30,17 +30,30 @@ XMR2 rb INA t2 VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=4 ad=0.58 as=0.58 pd=4.6 ps
 XMR3 rb VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=8 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; half the tail, above mr2's third at balance
 XCR rb VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
+* swing: vpb above the replica floor by n vt ln 8, about 60 mv cold, so that reg drops while the first stage is saturated
+XMNT3 t3 nbr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=3 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; tail three times the load
+XMW1 VDD VPB t3 VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMW2 wb floor t3 VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=4 m=4 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; four times mw1
+* the load is mirrored from nbr, not copied from vpb, so that it cannot outrun the tail while
+* the start-up pulls vpb down and nbr is still charging
+XMW4 wp nbr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMW5 wp wp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=8 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMW3 wb wp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=8 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XCW wb VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 * formed buffer
 XMI1N fbn fb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMI1P fbn fb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 ; weak, input moves slowly
 XMI2N FORMED fbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMI2P FORMED fbn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
-* reg = formed and regulating
+* reg = formed and regulating and swing
 XMA1N regn fb na VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMA2N na rb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMA2N na rb nw VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMA4N nw wb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA1P regn fb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA2P regn rb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMA4P regn wb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA3N REG regn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA3P REG regn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 

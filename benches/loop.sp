@@ -18,14 +18,16 @@ Iprobe 0 vamp dc 0 ac 0
 
 .control
 * the operating point comes from a transient, because newton and gmin stepping can settle on a
-* false solution of the resistor model
-optran 0 0 0 10n 100u 0
-op
-let vref_op = v(vref)
-echo "vref_op = $&vref_op"
+* false solution of the resistor model. The ac figures follow the transient's step (a 200 ns step moved the
+* phase margin by 1.2 degrees), so the step stays at 10 ns and only the duration is short.
+optran 0 0 0 10n 15u 0
+* each analysis repeats the transient, so the operating point is kept from the first ac (plot op1)
+option keepopinfo
 
 * voltage injection
 ac dec 20 10 100meg
+let vref_op = op1.v(vref)
+echo "vref_op = $&vref_op"
 let tv = -v(vamp)/v(vref)
 
 * current injection
@@ -42,7 +44,7 @@ meas ac f_cross_hz when gain_db=0 fall=1
 meas ac phase_cross find phase_deg when gain_db=0 fall=1
 let pm_deg = 180 + phase_cross
 * a margin is only reported for an operating point that regulates
-if op1.vref_op > 1.0 and op1.vref_op < 1.4
+if ac1.vref_op > 1.0 and ac1.vref_op < 1.4
 echo "pm_deg = $&pm_deg"
 end
 .endc

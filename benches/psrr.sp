@@ -14,17 +14,18 @@ Rt5 t5 0 1k
 
 .control
 * the operating point comes from a transient, because newton and gmin stepping can settle on a
-* false solution of the resistor model
-optran 0 0 0 10n 100u 0
-op
-let vref_op = v(vref)
-echo "vref_op = $&vref_op"
+* false solution of the resistor model. The ac figures follow the transient's step (a 200 ns step moved the
+* phase margin by 1.2 degrees), so the step stays at 10 ns and only the duration is short.
+optran 0 0 0 10n 15u 0
+option keepopinfo
 ac dec 20 100 10meg
+let vref_op = op1.v(vref)
+echo "vref_op = $&vref_op"
 let rejection_db = -db(v(vref))
 meas ac rejection_100k find rejection_db at=100k
 meas ac psrr_dc_db find rejection_db at=100
 * a rejection is only reported for an operating point that regulates
-if op1.vref_op > 1.0 and op1.vref_op < 1.4
+if vref_op > 1.0 and vref_op < 1.4
 echo "psrr_db = $&rejection_100k"
 end
 .endc

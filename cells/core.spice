@@ -17,9 +17,10 @@ XMNR1 nbr nbr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.
 XMNT1 t1 nbr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; tail twice the load
 XMNT2 t2 nbr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
-* formed: inb - emit above n vt ln 3, two thirds of the ptat drop of r1
-XMF1 VDD INB t1 VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMF2 fb EMIT t1 VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=4 m=3 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; three times mf1 sets the threshold
+* formed: inb - emit above n vt ln 2, a third of the ptat drop of r1
+* at ln 3 the margin was 13 mv cold, and a 3-sigma pair let formed flicker, which fired the start-up again
+XMF1 VDD INB t1 VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMF2 fb EMIT t1 VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=4 m=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; twice mf1 sets the threshold
 XMF3 fb VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=8 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; half the tail; a current load keeps the pair out of triode at 1.55 v
 * holds fb low at power-up, before any current flows
 XCF fb VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7

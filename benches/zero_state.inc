@@ -1,4 +1,6 @@
 * top level wired out by hand so that a testbench can hold vpb at vdd and vref at 0 v
+* gear and a tight tolerance, because a large step can land on a false solution of the resistor model
+.options method=gear reltol=1e-4
 Xcore vdd 0 vref vref vpb ina inb emit reg core
 Xpor vdd 0 vddl vref vpb reg rstb sel3 sel4 sel5 release por
 Xtrim vdd 0 vddl t0 t1 t2 t3 t4 t5 inb emit sel3 sel4 sel5 release trim

@@ -5,12 +5,13 @@ start-up from the zero-current state: vpb held at vdd and vref at 0 v, then rele
 .control
 tran 0.1u 70u uic
 meas tran vref_final avg v(vref) from=60u to=70u
+
+* a run that does not settle near 1.2 V counts as never formed
+let form_us = 1e3
+if vref_final > 1.1 and vref_final < 1.3
 let error = abs(v(vref) - vref_final)/vref_final
 meas tran formed_at when error=0.01 fall=last
 let form_us = (formed_at - 20u)*1e6
-* a run that does not settle near 1.2 V counts as never formed
-if vref_final < 1.1 or vref_final > 1.3
-let form_us = 1e3
 end
 echo "form_us = $&form_us"
 .endc

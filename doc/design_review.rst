@@ -135,3 +135,113 @@ stands in ``signoff/pending``.
      - Shift the VREF tap of the reset comparator with the upper trim bits.
        *Not built*: the reference string has spare taps for it.
      - listed in ``signoff/pending``
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and run against cases that
+its designers had not been given. Cases H1 to H9 came from that reading, and
+V1 to V6 from the review of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - After a dip to 1.45 V and a 10 us recovery, REG stayed high and RSTB
+       rose with VREF 4 to 7 % above its settled value.
+     - serious
+     - The hold restarts while REG is low, while VDDL is absent and while
+       VDD slews faster than about 30 mV/us.
+     - brownout_release (brownout testbench, every corner)
+   * - H2
+     - With VDD at 0 V RSTB followed VDDL up to 0.87 V, and with VDDL after
+       VDD the level shifters settled by mismatch and the loader saw no
+       reset.
+     - serious
+     - A capacitor from VDDL holds the output stage low without VDD. The
+       trim block forces 00H from the VDD side until RELEASE. A VDDL
+       detector in the VDD domain clears the release and restarts the hold.
+     - supply_order_reset, brownout_reload (runs with VDDL before, with
+       and after VDD)
+   * - H3
+     - CI spent 280 to 411 CPU minutes against a budget of 150.
+     - serious
+     - One resistor instance per series string, a breakpoint-free bench
+       clock, a short trim search, five temperatures in CI, shorter reset
+       and start-up testbenches.
+     - CPU minutes by testbench in the README
+   * - H4
+     - A mismatch sample toggled RSTB at ss_cold.
+     - serious
+     - The formed detector in the core flickered in that sample and fired
+       the start-up again. Its pair is larger and its threshold a third of
+       the PTAT drop.
+     - por_hysteresis at ss_cold, 3 sigma
+   * - H5
+     - RSTB rose at 1.263 V on the 300 us ramp at tt, with the loop
+       saturated.
+     - serious
+     - REG also requires VPB above a replica floor of the output stack.
+     - release_after_core, por_rising
+   * - H6
+     - A loaded code cancelled the hysteresis.
+     - serious
+     - The reference tap of the reset comparator follows the upper trim
+       bits.
+     - brownout_hysteresis_1f, brownout_hysteresis_20
+   * - H7
+     - An example deck was referenced by nothing.
+     - minor
+     - Removed.
+     - none
+   * - H8
+     - The trimmed accuracy with mismatch was not shown.
+     - serious
+     - A 30-sample sweep of the trimmed error as a recorded make target.
+     - ``make trimmed-mismatch``, recorded in the error budget
+   * - H9
+     - Two terminals of the start-up divider sat on a net that nothing
+       else touched.
+     - serious
+     - Both are on THIRD. A test checks that every net of each cell reaches
+       a conducting terminal or a port.
+     - tests/test_netlist.py, startup and line rows
+   * - V1
+     - A hold restarted by the comparator would have raised the measured
+       thresholds by 10 to 20 mV.
+     - serious
+     - The comparator only gates the release.
+     - por_rising, por_hysteresis
+   * - V2
+     - A recovery ramp longer than the hold let RSTB rise during the ramp.
+     - serious
+     - The slew detector holds the timer in reset for the whole ramp.
+     - brownout_release (dip to 1.5 V, recovery to 5.5 V at 185 mV/us)
+   * - V3
+     - With VDDL after VDD the loader saw no reset and the core an
+       undefined code.
+     - serious
+     - As H2.
+     - brownout run with VDDL after VDD (code 1FH)
+   * - V4
+     - The CI budget did not close.
+     - serious
+     - As H3.
+     - CPU minutes by testbench in the README
+   * - V5
+     - Tap selection by the upper bits alone leaves a one-sided residual.
+     - minor
+     - Taps at the centre of each group of eight codes.
+     - brownout_hysteresis_1f, brownout_hysteresis_20
+   * - V6
+     - A fixed 100 mV swing margin would keep REG low below 1.655 V at
+       ss_cold.
+     - minor
+     - The margin is n VT ln 8 against a replica at the stack's current.
+     - por_rising at ss_cold, 3 sigma

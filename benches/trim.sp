@@ -23,7 +23,8 @@ Rt4 b4 t4 1k
 Rt5 b5 t5 1k
 
 .control
+save v(vref) v(rstb) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
 tran 1u 360u uic
-wrdata trim_wave.txt v(vref) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
+wrdata trim_wave.txt v(vref) v(rstb) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
 .endc
 .end

@@ -1,7 +1,7 @@
 import pytest
 
-from nitstay.trimpost import code_sweep
 from nitstay.trim import code_to_word
+from nitstay.trimpost import code_sweep, codes_at, read_codes
 from nitstay.waveform import crossings, read_table, value_at
 
 VDDL = 1.8
@@ -40,19 +40,20 @@ def test_interpolation_and_crossings():
         value_at(times, values, 3.0)
 
 
-def counting_wave(path, order, vref_of):
-    """A code sweep as the trim testbench writes it, 5 us a code."""
+def counting_wave(path, order, vref_of, reset=lambda time: time >= 10e-6):
+    """A code sweep as the trim testbench writes it, 5 us a code after a 40 us power-up."""
     rows = []
     for slot, code in enumerate(order):
         word = code_to_word(code)
         bits = [VDDL if word >> bit & 1 else 0.0 for bit in range(6)]
-        for offset in (0.1e-6, 4.9e-6):
-            time = slot * 5e-6 + offset
-            row = [time, vref_of(code)]
+        offsets = (0.0, 20e-6, 37e-6, 39.9e-6) if slot == 0 else (0.1e-6, 4.9e-6)
+        for offset in offsets:
+            time = offset if slot == 0 else 40e-6 + (slot - 1) * 5e-6 + offset
+            row = [time, vref_of(code), time, VDDL if reset(time) else 0.0]
             for bit in bits:
                 row += [time, bit]
             rows.append(row)
-    write(path, [(row[0], row[1], *row[2:]) for row in rows])
+    write(path, rows)
 
 
 def test_code_sweep_decodes_the_bits(tmp_path):
@@ -69,3 +70,25 @@ def test_code_sweep_missing_code_fails(tmp_path):
     counting_wave(path, list(range(-32, 31)), lambda code: 1.2)
     with pytest.raises(ValueError):
         code_sweep(path, VDDL)
+
+
+def test_late_release_fails(tmp_path):
+    # released 1 us before the first code is sampled, so code -32 may read as 00H
+    path = tmp_path / "trim_wave.txt"
+    counting_wave(path, list(range(-32, 32)), lambda code: 1.2, reset=lambda time: time >= 38e-6)
+    with pytest.raises(ValueError, match="code time"):
+        code_sweep(path, VDDL)
+
+
+def test_reset_during_the_sweep_fails(tmp_path):
+    path = tmp_path / "trim_wave.txt"
+    counting_wave(path, list(range(-32, 32)), lambda code: 1.2, reset=lambda time: 10e-6 <= time < 100e-6)
+    with pytest.raises(ValueError, match="low at the end"):
+        code_sweep(path, VDDL)
+
+
+def test_codes_at_a_few_instants(tmp_path):
+    path = tmp_path / "codes_wave.txt"
+    counting_wave(path, [0, 16, -16], lambda code: 1.2 + 0.003 * code)
+    found = codes_at(read_codes(path), VDDL, [39.5e-6, 44.5e-6, 49.0e-6])
+    assert found == pytest.approx({0: 1.2, 16: 1.248, -16: 1.152})

@@ -17,14 +17,18 @@ def word_to_code(word):
     return word - (1 << CODE_BITS) if word & (1 << (CODE_BITS - 1)) else word
 
 
+def plausible(code, value):
+    """VREF of one code as a float, or ValueError if it cannot be a reference voltage."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value or not 0.5 < value < 2.0:
+        raise ValueError(f"VREF {value!r} at code {code} is not a plausible reference")
+    return float(value)
+
+
 def _checked(vref_by_code):
     missing = [code for code in range(LOWEST, HIGHEST + 1) if code not in vref_by_code]
     if missing:
         raise ValueError(f"no VREF for codes {missing[:4]}")
-    for code, value in vref_by_code.items():
-        if not isinstance(value, (int, float)) or value != value or not 0.5 < value < 2.0:
-            raise ValueError(f"VREF {value!r} at code {code} is not a plausible reference")
-    return [vref_by_code[code] for code in range(LOWEST, HIGHEST + 1)]
+    return [plausible(code, vref_by_code[code]) for code in range(LOWEST, HIGHEST + 1)]
 
 
 def pick_code(vref_by_code, target):

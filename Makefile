@@ -3,9 +3,11 @@ PYTHON        ?= python3
 BUILD         := build/logic
 
 LOADER_RTL    := rtl/trim_loader.sv
+CORNERS       ?= tt,ss_cold,ff_hot
+JOBS          ?= 2
 COSIM_SOURCES := benches/logic/loader_cosim.sv benches/logic/nvm_model.sv $(LOADER_RTL)
 
-.PHONY: all logic test powerup signoff clean
+.PHONY: all logic test powerup trimmed-full trimmed-mismatch signoff clean
 
 all: logic
 
@@ -23,6 +25,18 @@ test: logic
 
 powerup: logic
 	signoff sim signoff/nitstay.toml powerup --corner tt --at vdd=3.3 --at tramp=10e-6
+
+# nine temperatures from -40 to 125 C, at each corner in CORNERS
+trimmed-full: | $(BUILD)
+	signoff sim signoff/nitstay.toml trimmed --corner $(CORNERS) --at temperatures=9 -j $(JOBS) \
+		--out build/signoff/trimmed_full > build/trimmed_full.txt; status=$$?; cat build/trimmed_full.txt; exit $$status
+
+# 30 mismatch samples at tt, each trimmed at 27 C and 3.3 V, then -40, 27 and 125 C at 1.8, 3.3 and 5.5 V
+trimmed-mismatch: | $(BUILD)
+	signoff sim signoff/nitstay.toml trimmed --corner tt --samples 30 --at temperatures=3 -j $(JOBS) \
+		--out build/signoff/trimmed_mismatch > build/trimmed_mismatch.log; status=$$?; cat build/trimmed_mismatch.log; \
+		test $$status -eq 0 && $(PYTHON) -m nitstay.mismatch build/signoff/trimmed_mismatch/spec/trimmed > build/trimmed_mismatch.txt \
+		&& cat build/trimmed_mismatch.txt
 
 signoff: logic
 	signoff run signoff/nitstay.toml

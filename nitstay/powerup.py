@@ -30,8 +30,10 @@ Vddl vddl 0 pwl(0 0 2u {vddl})
 * stored code
 {bits}
 
-* 1 mhz clock with 5 ns edges through 1 kohm
-Vclock clock_source 0 pulse(0 {vddl} 0.5u 5n 5n 0.495u 1u)
+* 1 mhz clock through 1 kohm, a sine between the logic levels that the input bridge squares;
+* unlike a pulse it sets no breakpoints, so the solver keeps its 0.2 us maximum step once the
+* code is loaded, which still samples every half period twice
+Vclock clock_source 0 sin({vddl / 2} {vddl / 2} 1meg 0 0 -90)
 Rclock clock_source clock 1k
 Crstb_load rstb 0 10f
 

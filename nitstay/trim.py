@@ -31,12 +31,6 @@ def _checked(vref_by_code):
     return [plausible(code, vref_by_code[code]) for code in range(LOWEST, HIGHEST + 1)]
 
 
-def pick_code(vref_by_code, target):
-    """Code whose VREF lies nearest the target; a tie goes to the lower code."""
-    _checked(vref_by_code)
-    return min(range(LOWEST, HIGHEST + 1), key=lambda code: (abs(vref_by_code[code] - target), code))
-
-
 def trim_figures(vref_by_code):
     """Steps and ranges of a 64-code sweep, in percent of VREF at code 00H."""
     values = _checked(vref_by_code)

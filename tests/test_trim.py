@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from nitstay.trim import HIGHEST, LOWEST, code_to_word, pick_code, trim_figures, word_to_code
+from nitstay.trim import HIGHEST, LOWEST, code_to_word, trim_figures, word_to_code
 
 CODES = range(LOWEST, HIGHEST + 1)
 
@@ -25,21 +25,6 @@ def test_code_out_of_range(code):
 def test_word_out_of_range():
     with pytest.raises(ValueError):
         word_to_code(64)
-
-
-def test_pick_nearest_on_known_slope():
-    # 1.219 V lies between code 6 (1.218 V) and code 7 (1.221 V)
-    assert pick_code(linear(), 1.219) == 6
-
-
-def test_pick_catches_double_step_and_swapped_sign():
-    assert pick_code(linear(step=0.006), 1.219) == 3
-    assert pick_code(linear(step=-0.003), 1.219) == -6
-
-
-def test_pick_tie_goes_to_lower_code():
-    # binary fractions, so the two distances are exactly equal
-    assert pick_code(linear(step=2**-8, centre=1.0), 1.0 + 2**-9) == 0
 
 
 def test_figures_of_a_straight_sweep():
@@ -76,8 +61,6 @@ def test_missing_code_fails():
     del sweep[17]
     with pytest.raises(ValueError):
         trim_figures(sweep)
-    with pytest.raises(ValueError):
-        pick_code(sweep, 1.2)
 
 
 @pytest.mark.parametrize("garbage", [math.nan, "1.2", 25.0, -1.0, None])

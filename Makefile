@@ -35,8 +35,8 @@ trimmed-full: | $(BUILD)
 trimmed-mismatch: | $(BUILD)
 	signoff sim signoff/nitstay.toml trimmed --corner tt --samples 30 --at temperatures=3 -j $(JOBS) \
 		--out build/signoff/trimmed_mismatch > build/trimmed_mismatch.log; status=$$?; cat build/trimmed_mismatch.log; \
-		test $$status -eq 0 && $(PYTHON) -m nitstay.mismatch build/signoff/trimmed_mismatch/spec/trimmed > build/trimmed_mismatch.txt \
-		&& cat build/trimmed_mismatch.txt
+		$(PYTHON) -m nitstay.mismatch build/signoff/trimmed_mismatch/spec/trimmed > build/trimmed_mismatch.txt; \
+		summary=$$?; cat build/trimmed_mismatch.txt; test $$status -eq 0 -a $$summary -eq 0
 
 signoff: logic
 	signoff run signoff/nitstay.toml

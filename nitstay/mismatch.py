@@ -8,20 +8,27 @@ FIGURE = re.compile(r"^(error_mv|error_pct) = (\S+)$", re.MULTILINE)
 
 
 def sample_errors(folder):
-    """Worst trimmed error (mV, %) of each mismatch sample of a signoff sim run of the trimmed testbench."""
+    """Worst trimmed error (mV, %) of each mismatch sample of a signoff sim run of the trimmed testbench.
+
+    Returns the errors and the logs of the samples whose bench failed.
+    """
     logs = sorted(Path(folder).glob("*sample_*/command.log"))
     if not logs:
         raise ValueError(f"no mismatch samples under {folder}")
-    errors = []
+    errors, failed = [], []
     for log in logs:
-        found = dict(FIGURE.findall(log.read_text()))
+        text = log.read_text()
+        found = dict(FIGURE.findall(text))
+        if "bench failed" in text and not found:
+            failed.append(log)
+            continue
         if set(found) != {"error_mv", "error_pct"}:
             raise ValueError(f"{log}: no error_mv and error_pct")
         try:
             errors.append((float(found["error_mv"]), float(found["error_pct"])))
         except ValueError:
             raise ValueError(f"{log}: {found} is not a pair of numbers") from None
-    return errors
+    return errors, failed
 
 
 def spread(values):
@@ -44,7 +51,12 @@ def table(errors):
 
 if __name__ == "__main__":
     try:
-        print(table(sample_errors(sys.argv[1])))
+        errors, failed = sample_errors(sys.argv[1])
+        print(table(errors))
     except (IndexError, OSError, ValueError) as problem:
         print(f"mismatch summary failed: {problem}", file=sys.stderr)
         sys.exit(1)
+    for log in failed:
+        reason = [line for line in log.read_text().splitlines() if line.startswith("bench failed")]
+        print(f"{log.parent.name}: {reason[-1]}")
+    sys.exit(1 if failed else 0)

@@ -16,7 +16,18 @@ SWEEPS = {
 }
 CODE_AT = 40e-6
 SETTLED_FROM, SETTLED_TO = 50e-6, 60e-6
+SETTLED_WITHIN = 1e-3
 LINE = re.compile(r"^vref_at (\S+) (\S+) = (\S+)$", re.MULTILINE)
+RIPPLE = re.compile(r"^ripple_at (\S+) (\S+) = (\S+) (\S+)$", re.MULTILINE)
+
+# some power-ups land the resistor model on a false operating point (VREF near the supply, or a
+# spike long after the release); such a point is run again with other steps, and fails only if
+# no method settles it
+METHODS = {
+    "trapezoidal": ("reltol=1e-4", "0.5u"),
+    "gear": ("method=gear reltol=1e-4", "0.1u"),
+    "trapezoidal, short steps": ("reltol=1e-4", "0.2u"),
+}
 
 
 def temperatures():
@@ -28,19 +39,30 @@ def temperatures():
     return SWEEPS[int(count)]
 
 
-def deck(code, vddl, temps):
-    """Short power-ups at each supply and temperature, trim code held on the pins.
+def deck(code, vddl, points, method):
+    """Short power-ups at the given supplies and temperatures, trim code held on the pins.
 
     A DC temperature sweep is not used: the resistor model loses the operating
     point at -40 C, while a power-up from 0 V always reaches it.
     """
     word = code_to_word(code)
     bits = "\n".join(f"Rt{bit} t{bit} logic{word >> bit & 1} 1k" for bit in range(6))
-    supplies = " ".join(f"{vdd:g}" for vdd in SUPPLIES)
-    temperatures = " ".join(str(temp) for temp in temps)
+    options, step = METHODS[method]
+    runs = []
+    for vdd in sorted({vdd for vdd, _ in points}):
+        runs += [f"alterparam supply={vdd:g}", "reset"]
+        for temp in [temp for supply, temp in points if supply == vdd]:
+            runs += [f"option temp={temp}",
+                     f"tran 0.5u {SETTLED_TO:g} 0 {step} uic",
+                     f"meas tran settled avg v(vref) from={SETTLED_FROM:g} to={SETTLED_TO:g}",
+                     f"meas tran lowest min v(vref) from={SETTLED_FROM:g} to={SETTLED_TO:g}",
+                     f"meas tran highest max v(vref) from={SETTLED_FROM:g} to={SETTLED_TO:g}",
+                     f'echo "vref_at {vdd:g} {temp} = $&settled"',
+                     f'echo "ripple_at {vdd:g} {temp} = $&highest $&lowest"']
+    runs = "\n".join(runs)
     return f"""temperature sweeps after trim, code {code}
 {preamble()}
-.options reltol=1e-4
+.options {options}
 .param supply={SUPPLIES[0]}
 Xtop vdd 0 vddl vref rstb t0 t1 t2 t3 t4 t5 nitstay
 Rload vref 0 1Meg
@@ -55,37 +77,49 @@ Vlogic0 logic0 0 0
 Vlogic1 logic1 0 pwl(0 0 {CODE_AT:g} 0 {CODE_AT + 20e-9:g} {vddl})
 
 .control
-foreach supply {supplies}
-alterparam supply=$supply
-reset
-foreach temperature {temperatures}
-option temp=$temperature
-tran 0.5u {SETTLED_TO} uic
-meas tran settled avg v(vref) from={SETTLED_FROM} to={SETTLED_TO}
-echo "vref_at $supply $temperature = $&settled"
-end
-end
+{runs}
 .endc
 .end
 """
 
 
-def curves(output, temps):
+def settled(output, points):
+    """VREF of each point that settled within 1 mV over the averaging window; the others are left out."""
+    averages = {(float(vdd), int(temp)): float(value) for vdd, temp, value in LINE.findall(output)}
+    ripples = {(float(vdd), int(temp)): (float(high), float(low)) for vdd, temp, high, low in RIPPLE.findall(output)}
     found = {}
-    for supply, temperature, value in LINE.findall(output):
-        found.setdefault(float(supply), {})[int(temperature)] = float(value)
-    for vdd in SUPPLIES:
-        got = found.get(vdd, {})
-        if sorted(got) != sorted(temps):
-            raise BenchError(f"{vdd} V: VREF at {len(got)} of {len(temps)} temperatures")
-    return {vdd: [found[vdd][temp] for temp in temps] for vdd in SUPPLIES}
+    for point in points:
+        if point not in averages or point not in ripples:
+            raise BenchError(f"no VREF at {point[0]:g} V, {point[1]} C")
+        high, low = ripples[point]
+        if 0.5 < averages[point] < 2.0 and high - low < SETTLED_WITHIN:
+            found[point] = averages[point]
+    return found
+
+
+def sweep(directory, code, vddl, temps):
+    """VREF at every supply and temperature, each point taken again with the next method until it settles."""
+    points = [(vdd, temp) for vdd in SUPPLIES for temp in temps]
+    found = {}
+    runs = 0
+    for method in METHODS:
+        missing = [point for point in points if point not in found]
+        if not missing:
+            break
+        runs += 1
+        output = run_deck(directory, f"temperature{runs}", deck(code, vddl, missing, method))
+        found.update(settled(output, missing))
+    unsettled = [point for point in points if point not in found]
+    if unsettled:
+        raise BenchError("VREF does not settle at " + ", ".join(f"{vdd:g} V {temp} C" for vdd, temp in unsettled))
+    return {vdd: [found[vdd, temp] for temp in temps] for vdd in SUPPLIES}, runs
 
 
 def figures():
     directory = workdir()
     temps = temperatures()
     code, _ = search(directory)
-    sweeps = curves(run_deck(directory, "temperature", deck(code, setting("VDDL", float), temps)), temps)
+    sweeps, runs = sweep(directory, code, setting("VDDL", float), temps)
 
     worst = max(abs(value - NOMINAL) for values in sweeps.values() for value in values)
 
@@ -94,7 +128,7 @@ def figures():
     span = max(temps) - min(temps)
     drift = (max(middle) - min(middle)) / (sum(middle) / len(middle)) / span
     return {"code": code, "error_pct": 100 * worst / NOMINAL, "error_mv": 1e3 * worst, "drift_ppm": 1e6 * drift,
-            "vref_cold_v": middle[0], "vref_hot_v": middle[-1]}
+            "vref_cold_v": middle[0], "vref_hot_v": middle[-1], "sweep_runs": runs}
 
 
 if __name__ == "__main__":

@@ -25,8 +25,15 @@ def test_spread_in_both_orders(values):
 
 def test_samples_read_from_the_run(tmp_path):
     write_samples(tmp_path, ["code = 5\nerror_pct = 0.5\nerror_mv = 6.05\n", "error_mv = 12.1\nerror_pct = 1\n"])
-    assert sample_errors(tmp_path) == [(6.05, 0.5), (12.1, 1.0)]
-    assert "mean + 3 sigma" in table(sample_errors(tmp_path))
+    assert sample_errors(tmp_path) == ([(6.05, 0.5), (12.1, 1.0)], [])
+    assert "mean + 3 sigma" in table(sample_errors(tmp_path)[0])
+
+
+def test_failed_sample_is_listed(tmp_path):
+    write_samples(tmp_path, ["error_mv = 6\nerror_pct = 0.5\n", "bench failed: VREF does not settle at 5.5 V -40 C\n"])
+    errors, failed = sample_errors(tmp_path)
+    assert errors == [(6.0, 0.5)]
+    assert [log.parent.name for log in failed] == ["tt_temperatures_3_sample_2"]
 
 
 def test_nominal_run_is_not_a_sample(tmp_path):

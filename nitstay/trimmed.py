@@ -20,9 +20,9 @@ SETTLED_WITHIN = 1e-3
 LINE = re.compile(r"^vref_at (\S+) (\S+) = (\S+)$", re.MULTILINE)
 RIPPLE = re.compile(r"^ripple_at (\S+) (\S+) = (\S+) (\S+)$", re.MULTILINE)
 
-# some power-ups land the resistor model on a false operating point (VREF near the supply, or a
-# spike long after the release); such a point is run again with other steps, and fails only if
-# no method settles it
+# some power-ups land the resistor model on a false operating point (VREF near or above the
+# supply), so a point whose VREF is implausible or moves by 1 mV or more over the averaging
+# window is run again with other steps, and fails only if no method settles it
 METHODS = {
     "trapezoidal": ("reltol=1e-4", "0.5u"),
     "gear": ("method=gear reltol=1e-4", "0.1u"),

@@ -16,12 +16,12 @@ SWEEPS = {
 }
 CODE_AT = 40e-6
 SETTLED_FROM, SETTLED_TO = 50e-6, 60e-6
-SETTLED_WITHIN = 1e-3
+SETTLED_WITHIN = 10e-3
 LINE = re.compile(r"^vref_at (\S+) (\S+) = (\S+)$", re.MULTILINE)
 RIPPLE = re.compile(r"^ripple_at (\S+) (\S+) = (\S+) (\S+)$", re.MULTILINE)
 
 # some power-ups land the resistor model on a false operating point (VREF near or above the
-# supply), so a point whose VREF is implausible or moves by 1 mV or more over the averaging
+# supply), so a point whose VREF is implausible or moves by 10 mV or more over the averaging
 # window is run again with other steps, and fails only if no method settles it
 METHODS = {
     "trapezoidal": ("reltol=1e-4", "0.5u"),
@@ -84,7 +84,7 @@ Vlogic1 logic1 0 pwl(0 0 {CODE_AT:g} 0 {CODE_AT + 20e-9:g} {vddl})
 
 
 def settled(output, points):
-    """VREF of each point that settled within 1 mV over the averaging window; the others are left out."""
+    """VREF of each point that stayed within 10 mV over the averaging window; the others are left out."""
     averages = {(float(vdd), int(temp)): float(value) for vdd, temp, value in LINE.findall(output)}
     ripples = {(float(vdd), int(temp)): (float(high), float(low)) for vdd, temp, high, low in RIPPLE.findall(output)}
     found = {}

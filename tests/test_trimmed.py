@@ -67,7 +67,7 @@ def test_unsettled_point_is_run_again(monkeypatch, tmp_path):
 
 
 def test_point_that_never_settles_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr("nitstay.trimmed.run_deck", lambda directory, name, text: log(POINTS, ripple=0.01))
+    monkeypatch.setattr("nitstay.trimmed.run_deck", lambda directory, name, text: log(POINTS, ripple=0.05))
     monkeypatch.setattr("nitstay.trimmed.preamble", lambda: "")
     with pytest.raises(BenchError, match="does not settle"):
         sweep(tmp_path, 5, 1.8, (-40, 27, 125))

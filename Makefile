@@ -7,7 +7,7 @@ CORNERS       ?= tt,ss_cold,ff_hot
 JOBS          ?= 2
 COSIM_SOURCES := benches/logic/loader_cosim.sv benches/logic/nvm_model.sv $(LOADER_RTL)
 
-.PHONY: all logic test powerup trimmed-full trimmed-mismatch signoff clean
+.PHONY: all logic test powerup trimmed-full trimmed-mismatch crossed signoff clean
 
 all: logic
 
@@ -37,6 +37,14 @@ trimmed-mismatch: | $(BUILD)
 		--out build/signoff/trimmed_mismatch > build/trimmed_mismatch.log; status=$$?; cat build/trimmed_mismatch.log; \
 		$(PYTHON) -m nitstay.mismatch build/signoff/trimmed_mismatch/spec/trimmed > build/trimmed_mismatch.txt; \
 		summary=$$?; cat build/trimmed_mismatch.txt; test $$status -eq 0 -a $$summary -eq 0
+
+# each block's shortest testbenches at the crossed corners of corners/crossed.toml, nominal only
+CROSSED := ss_cold_high_supply ff_hot_low_supply sf_cold fs_cold sf_hot fs_hot ss_cold_low_passives ff_hot_high_passives
+crossed: logic | $(BUILD)
+	status=0; for corner in $(CROSSED); do \
+		signoff sim corners/crossed.toml line startup loop por trim --corner $$corner --samples 0 -j $(JOBS) \
+			--out build/signoff/crossed_$$corner || status=1; \
+	done > build/crossed.txt; cat build/crossed.txt; exit $$status
 
 signoff: logic
 	signoff run signoff/nitstay.toml

@@ -70,8 +70,7 @@ False release while the logic supply rises
 
 With VDDL present at t = 0 and every node starting at 0 V, RSTB rose for a
 moment before its output stage settled. The testbenches bring VDDL up over
-2 us before VDD starts, as the logic supply is up before the analog supply in
-the application.
+2 us. The brown-out testbench also brings it up with VDD and after VDD.
 
 Power-on reset
 --------------
@@ -155,9 +154,50 @@ Reset toggling in one mismatch sample
 -------------------------------------
 
 In sample 27 at ss_cold the reset testbench saw RSTB rise at 1.668 V, fall
-6 us later while the supply was still rising, and toggle twice more, so the
-hysteresis read -5.8 mV and the 3-sigma hysteresis of the corner 159 mV. The
-cause is not found yet. The other 89 samples toggled once each way.
+6 us later while the supply was still rising, and toggle twice more. The
+core's formed detector sat at its decision point after the core had formed.
+Its output rested between 0.64 and 0.79 V instead of near VDD, so FORMED and
+REG fell and rose as the supply moved. Each fall of FORMED enabled the
+start-up pull-down again, VPB dropped from 0.65 to 0.46 V, VREF ran to the
+supply for about 3 us, and the comparator correctly read the supply as low.
+The detector's margin was about 0.47 of the PTAT drop, 20 mV at -40 C, against
+the offset of a W = 2, L = 4 native pair. Its pair is now W = 4, L = 8 and its
+threshold a third of the PTAT drop, and the 30 samples at ss_cold meet the
+hysteresis row.
+
+Latch flip in one time step
+---------------------------
+
+In sample 8 at tt the release latch flipped to released within one 30 ns
+step at 1.24 V, with the hold running and no input changing. Its inner node
+had no capacitance, so the truncation error did not see the flip. A 2 fF wire
+load on that node removed it.
+
+Slew detector blind after a fall
+--------------------------------
+
+A bare NMOS diode under the slew capacitor was pushed 0.5 V below ground when
+VDD fell, and a following rise had to lift it about 1 V before the hold
+restarted. A native clamp biased one VGS up now carries the capacitor current
+on falls and holds the node at the diode's knee, so a 185 mV/us recovery is
+seen within 0.2 V.
+
+Slew threshold set by a constant copy current
+---------------------------------------------
+
+The VPB copy that sets the slew threshold was expected to be PTAT, but a
+W = 1.5, L = 2 copy carries 118 to 130 nA at every corner at 1.8 V. A 20 mV/us
+threshold left no room against the 18.3 mV/us of the 300 us ramp to 5.5 V, on
+which the release must not wait for the end of the ramp. The threshold is now
+28 to 37 mV/us.
+
+Supply order
+------------
+
+With VDD at 0 V and VDDL ramped in 2 us, no PMOS of the output stage conducts
+below about 1 V of VDDL, and RSTB followed VDDL to 0.56 V at tt and 0.87 V at
+ff_hot. A 60 fF capacitor from VDDL lifts the output stage's input with VDDL,
+so its pull-down holds RSTB near 30 mV.
 
 Unsettled trim steps
 --------------------
@@ -180,3 +220,43 @@ carried a slowly decaying error, and one start latched VREF at the supply.
 The trim testbench stays a transient. Its cost was cut instead by simulating
 each series string of resistor units as one instance, which took a nominal
 run at tt from 131 to 53 s.
+
+False operating points at a wide truncation tolerance
+-----------------------------------------------------
+
+Every tolerance that made the trim testbench's code steps cheap (trtol from
+15 to 300, or reltol 1e-3) landed some power-ups on false operating points of
+the resistor model: VREF near -200 V or above the supply, and once at a
+plausible 1.33 V. Breakpoints every 0.25 us and a 0.1 us maximum step did not
+prevent it. The trim testbench keeps the default truncation tolerance and
+costs about 40 s a run. With ``trtol=20`` the reset testbench also jumped to
+VPB at -1.25 V in one ss_cold sample, and with ``reltol=1e-3`` VREF read
+-9 V at tt.
+
+False operating points in the trimmed testbench
+-----------------------------------------------
+
+Once the trim block passed the code only after the release, two of the 27
+power-ups at tt settled at 4.28 and 5.88 V, so the trimmed error read 386 %.
+The code now reaches the pins at 40 us, after the release, with trapezoidal
+steps at ``reltol=1e-4``. A point that is implausible, or moves by 10 mV or more
+in its averaging window, is run again with Gear at 0.1 us and then
+trapezoidal at 0.2 us, and fails if all three do.
+
+Clock breakpoints in the whole-circuit testbenches
+--------------------------------------------------
+
+The 1 MHz pulse clock forced about 28 steps a microsecond, because ngspice
+restarts its step at a fraction of a nanosecond after every corner of a
+pulse. That was over half the steps of the power-up testbench. The clock is
+now a smooth source between the logic levels with edges of about 25 ns, which
+the input bridge squares, and a power-up takes 2033 steps instead of 5552.
+
+Time reversal under d_cosim
+---------------------------
+
+At ss_cold one brown-out run printed a time reversal of the Icarus shim: the
+analog step was rejected after the logic had already advanced, by 0.08 ps.
+The shim carries on, with the logic ahead by that step. The command
+testbenches accept these lines only while the reversal is under 0.1 ns, far
+below the 1 ns delays of the bridges, and fail on any larger one.

@@ -15,8 +15,9 @@ Rt5 t5 0 1k
 .control
 * the operating point comes from a transient, because newton and gmin stepping can settle on a
 * false solution of the resistor model. The ac figures follow the transient's step (a 200 ns step moved the
-* phase margin by 1.2 degrees), so the step stays at 10 ns and only the duration is short.
-optran 0 0 0 10n 15u 0
+* phase margin by 1.2 degrees), so the step stays at 10 ns. A 15 us transient left the rejection 0.9 dB off
+* at ss_cold, so this one runs 30 us.
+optran 0 0 0 10n 30u 0
 option keepopinfo
 ac dec 20 100 10meg
 let vref_op = op1.v(vref)

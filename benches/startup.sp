@@ -3,7 +3,7 @@ start-up from the zero-current state: vpb held at vdd and vref at 0 v, then rele
 .include benches/zero_state.inc
 
 .control
-tran 0.1u 70u uic
+tran 0.25u 70u uic
 meas tran vref_final avg v(vref) from=60u to=70u
 let error = abs(v(vref) - vref_final)/vref_final
 meas tran formed_at when error=0.01 fall=last

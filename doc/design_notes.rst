@@ -138,17 +138,25 @@ False release below the core's headroom
 ---------------------------------------
 
 On the 300 us ramp to 1.8 V, RSTB rose at 0.97 V (ff_hot) and 1.18 V (tt),
-with VREF 6 to 11 % short of its settled value. REG is high as soon as the
-PNP branches carry their ratio and INB - INA is above -23 mV, which a loop
+with VREF 6 to 11 % short of its settled value. REG was high as soon as the
+PNP branches carried their ratio and INB - INA was above -23 mV, which a loop
 saturated by a low supply still meets. Below about 1.3 V the comparator's
 second stage read the supply as high, because its pull-up was a copy of MPOUT
 and the starved first stage could not pull against it. The second stage now
 pulls up with a PMOS on the first stage's output and down with a unit copy of
-MPOUT, so that it reads low while the first stage lacks headroom. The release
-moved to 1.27 V (ff_hot) and 1.26 V (tt), still below the 1.55 V floor of the
-rising threshold. This is case R6 of the review and stays open: REG needs a
-test of the output stage's headroom, because INB - INA moves by only 0.08 of
-the VREF error and cannot resolve the 1 % that the release row allows.
+MPOUT. That moved the release to 1.26 V, still below the core's headroom,
+because INB - INA moves by only 0.08 of the VREF error. REG now also requires
+swing: VPB must stand n VT ln 8 (about 58 mV cold) above FLOOR, the top of a
+replica of the amplifier's output stack that carries the fold current. The
+worst release_after_core fell from 7.9 % to 0.24 %.
+
+Swing detector pulled high by its own load
+------------------------------------------
+
+The swing detector's load was first a copy of VPB. While the start-up pulled
+VPB down, that load turned on at once and the tail was still charging, so REG
+went high for 0.7 us with VREF 16 % high at ss_cold. The load is now mirrored
+from the detector's own bias.
 
 Reset toggling in one mismatch sample
 -------------------------------------
@@ -260,3 +268,27 @@ analog step was rejected after the logic had already advanced, by 0.08 ps.
 The shim carries on, with the logic ahead by that step. The command
 testbenches accept these lines only while the reversal is under 0.1 ns, far
 below the 1 ns delays of the bridges, and fail on any larger one.
+
+False solutions in the short testbenches
+----------------------------------------
+
+- After the resistor merge, the line testbench settled at VREF = -208 V at
+  ss_cold: one large trapezoidal step during the start-up overshoot landed on
+  a false solution of the resistor model. It runs Gear at ``reltol=1e-4``.
+- With a coarser step, a zero-state start-up at ss_cold, 5.5 V ended at
+  6.30 V and still printed a forming time. The zero-state testbenches run
+  Gear at ``reltol=1e-4``, and a run whose final VREF lies outside 1.1 to
+  1.3 V counts as never formed.
+- A 200 ns ``optran`` step found VREF = 6.24 V in the psrr testbench at
+  ff_hot, and the AC figures followed the ``optran`` step even where the
+  operating point agreed to microvolts. The AC testbenches use a 10 ns step
+  over 30 us, which reproduces a 100 us reference within 0.03 degrees and
+  0.002 dB.
+
+Cost of the swing replica
+-------------------------
+
+The replica's gate on the load node d1 cost about 2 degrees of phase margin
+at tt, 3.3 V (75.1 to 73.0 degrees). The worst margin is 70.9 degrees at
+ff_hot, 5.5 V. The forming time at tt, 1.55 V grew from 3.15 to 5.1 us
+with the detector change; the device that causes it was not isolated.

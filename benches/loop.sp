@@ -1,8 +1,8 @@
 error amplifier loop gain, tian's method, loop broken between the amplifier output and its loads
 * the top level wired out by hand so that the probe can sit between core's vref and vcore
 Xcore vdd 0 vamp vref vpb ina inb emit reg core
-Xpor vdd 0 vddl vref vpb reg rstb sel3 sel4 sel5 release por
-Xtrim vdd 0 vddl t0 t1 t2 t3 t4 t5 inb emit sel3 sel4 sel5 release trim
+Xpor vdd 0 vddl vref vpb reg rstb sel2 sel3 sel4 sel5 release por
+Xtrim vdd 0 vddl t0 t1 t2 t3 t4 t5 inb emit sel2 sel3 sel4 sel5 release trim
 Rload vref 0 1Meg
 Cload vref 0 2p
 Vdd vdd 0 {vdd}

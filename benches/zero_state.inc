@@ -2,8 +2,8 @@
 * gear and a tight tolerance, because a large step can land on a false solution of the resistor model
 .options method=gear reltol=1e-4
 Xcore vdd 0 vref vref vpb ina inb emit reg core
-Xpor vdd 0 vddl vref vpb reg rstb sel3 sel4 sel5 release por
-Xtrim vdd 0 vddl t0 t1 t2 t3 t4 t5 inb emit sel3 sel4 sel5 release trim
+Xpor vdd 0 vddl vref vpb reg rstb sel2 sel3 sel4 sel5 release por
+Xtrim vdd 0 vddl t0 t1 t2 t3 t4 t5 inb emit sel2 sel3 sel4 sel5 release trim
 Rload vref 0 1Meg
 Cload vref 0 2p
 Vdd vdd 0 pwl(0 0 1u {vdd})

@@ -1,44 +1,71 @@
 * power-on reset comparator
-.subckt por VDD VSS VDDL VREF VPB REG RSTB SEL3 SEL4 SEL5 RELEASE
+.subckt por VDD VSS VDDL VREF VPB REG RSTB SEL2 SEL3 SEL4 SEL5 RELEASE
 
 * supply divider, 3.5 Mohm of 1.41 um wide poly for 0.17% tap sigma
-* XMHYS shorts XRH while the comparator reads high, which moves the tap from 0.180 to 0.191 of VDD
+* XMHYS shorts XRH while released, which moves the tap from 0.180 to 0.191 of VDD. It follows the release and
+* not the comparator, because a cleared code makes VREF dip for about 3 us and the comparator would read high
+* again and hold itself there through its own hysteresis
 XRH VDD div_top VSS sky130_fd_pr__res_xhigh_po w=1.41 l=124.9 ; 0.29 of the bottom leg, 100 mV hysteresis at 1 mV/us
 XRU div_top div_3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=1706.4 ; upper leg, three drawn units as one instance
 XRF div_3 sense VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.8 ; sets the rising threshold to 1.68 V
 XRB1 sense VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=426.6
-XMHYS div_top below VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; under 2% of XRH at 1.5 V, ss cold
+XMHYS div_top release_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; under 2% of XRH at 1.5 V, ss cold
 
 * reference string, 2712 um of the narrowest poly (20 Mohm), 60 nA from VREF
-* a loaded code c moves VREF by c x 0.24 %, so the comparator takes its reference from a fine string
-* of taps, one for each group of eight codes (SEL5..3 = c >> 3). A tap sits at 0.25 / (1 + 0.0024 x centre)
-* of VREF, centre 8g + 3.5, except group 0, which keeps the 00H tap at 0.25 so the untrimmed thresholds stay put
-XRRT VREF tap_m4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1984.2
-XRRM4 tap_m4 tap_m3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.70 ; 0.26836 at tap_m4
-XRRM3 tap_m3 tap_m2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.13 ; 0.26294
-XRRM2 tap_m2 tap_m1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=13.56 ; 0.25773
-XRRM1 tap_m1 tap_0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=7.40 ; 0.25273
-XRRP0 tap_0 tap_1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=18.22 ; 0.25000, the 00H tap
-XRRP1 tap_1 tap_2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.10 ; 0.24328
-XRRP2 tap_2 tap_3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=11.66 ; 0.23882
-XRRB tap_3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=636.0 ; 0.23452 at tap_3
+* a loaded code c moves VREF by about c x 0.24 % at 27 c, so the comparator takes its reference from a fine
+* string of nine taps selected by (c + 4) >> 3. Taps 1 to 3 and m1 to m3 sit at 0.25 / (1 + 0.0024 x centre)
+* of VREF for the centre of their group of eight codes, and tap_0 keeps 0.25 so that the untrimmed thresholds
+* stay put. The step grows with temperature (0.19 % a code at ss_cold, 0.24 % at tt and 0.32 % at ff_hot), so
+* the end taps are set for the middle of that spread and keep codes 20h and 1fh within the hysteresis window
+* at -40, 27 and 125 c
+XRRT VREF tap_m4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1951.89 ; 0.28027 at tap_m4, VREF x 0.892 for codes -32 to -29
+XRRM4 tap_m4 tap_m3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=39.83 ; 0.26558
+XRRM3 tap_m3 tap_m2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.37 ; 0.26029
+XRRM2 tap_m2 tap_m1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=13.81 ; 0.25520
+XRRM1 tap_m1 tap_0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.09 ; 0.25000, the 00h tap
+XRRP0 tap_0 tap_1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=11.96 ; 0.24559
+XRRP1 tap_1 tap_2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.30 ; 0.24105
+XRRP2 tap_2 tap_4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.02 ; 0.23810 at tap_4, VREF x 1.050 for codes 28 to 31
+XRRP4 tap_4 tap_3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.84 ; 0.23668
+XRRB tap_3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=641.87
 
 * tap select
 * the comparator input is a gate, so the switches carry no dc current and are minimum size
+XMSI2P sel2_n SEL2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSI2N sel2_n SEL2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSI3P sel3_n SEL3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSI3N sel3_n SEL3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSI4P sel4_n SEL4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSI4N sel4_n SEL4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSI5P sel5_n SEL5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSI5N sel5_n SEL5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMT0 pair_01 sel3_n tap_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1 pair_01 SEL3 tap_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2 pair_23 sel3_n tap_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3 pair_23 SEL3 tap_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT4 pair_45 sel3_n tap_m4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT5 pair_45 SEL3 tap_m3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT6 pair_67 sel3_n tap_m2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT7 pair_67 SEL3 tap_m1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SEL2 picks the upper of two neighbouring taps, which adds the rounding carry
+XMPm4L pick_m4 sel2_n tap_m4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPm4H pick_m4 SEL2 tap_m3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPm3L pick_m3 sel2_n tap_m3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPm3H pick_m3 SEL2 tap_m2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPm2L pick_m2 sel2_n tap_m2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPm2H pick_m2 SEL2 tap_m1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPm1L pick_m1 sel2_n tap_m1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPm1H pick_m1 SEL2 tap_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP0L pick_0 sel2_n tap_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP0H pick_0 SEL2 tap_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1L pick_1 sel2_n tap_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1H pick_1 SEL2 tap_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2L pick_2 sel2_n tap_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2H pick_2 SEL2 tap_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3L pick_3 sel2_n tap_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3H pick_3 SEL2 tap_4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XMT0 pair_01 sel3_n pick_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1 pair_01 SEL3 pick_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2 pair_23 sel3_n pick_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3 pair_23 SEL3 pick_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4 pair_45 sel3_n pick_m4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT5 pair_45 SEL3 pick_m3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT6 pair_67 sel3_n pick_m2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT7 pair_67 SEL3 pick_m1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ0 quad_03 sel4_n pair_01 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ1 quad_03 SEL4 pair_23 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ2 quad_47 sel4_n pair_45 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,13 +118,17 @@ XMVN vddl_low VDDL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=
 XMVIP present vddl_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
 XMVIN present vddl_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* hold restart, restart = not (reg and present and quiet)
+* hold restart, restart = not (reg and present and quiet and release_n)
+* the timer is also held empty while released, so that every clearing of the latch starts a full hold;
+* otherwise a release cleared by the comparator comes back at once, before the 00h reference has settled
 XMRP1 restart REG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRP2 restart present VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRP3 restart quiet VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRN1 restart REG restart_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three in series, twice the inverter width
-XMRN2 restart_1 present restart_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRN3 restart_2 quiet VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRP4 restart release_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN1 restart REG restart_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; four in series, three times the inverter width
+XMRN2 restart_1 present restart_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMRN3 restart_2 quiet restart_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMRN4 restart_3 release_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * hold timer
 * hold_cap charges until it reaches hold_ref less one native vgs. The hold then follows r times c,

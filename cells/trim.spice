@@ -1,4 +1,4 @@
-.subckt trim VDD VSS VDDL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 INB EMIT SEL3 SEL4 SEL5 RELEASE
+.subckt trim VDD VSS VDDL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 INB EMIT SEL2 SEL3 SEL4 SEL5 RELEASE
 
 * each series string of drawn 0.69 by 63.7 um units (201k) is one instance, because every res_xhigh_po
 * instance costs time at each step; one instance of the whole area has the body mismatch of its units, and at
@@ -75,6 +75,8 @@ XPS2 shift2_n shift2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.2
 XPT2 shift2 shift2_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB2 gate2 shift2_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNB2 gate2 shift2_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPL2 SEL2 shift2_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; rounding carry for the reset tap
+XNL2 SEL2 shift2_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 XPI3 in3_n TRIM3 VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNI3 in3_n TRIM3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -125,6 +127,7 @@ Cwire_gate2 gate2 VSS 5f
 Cwire_gate3 gate3 VSS 5f
 Cwire_gate4 gate4 VSS 5f
 Cwire_gate5 gate5 VSS 5f
+Cwire_sel2 SEL2 VSS 5f
 Cwire_sel3 SEL3 VSS 5f
 Cwire_sel4 SEL4 VSS 5f
 Cwire_sel5 SEL5 VSS 5f

@@ -119,8 +119,8 @@ XMVIP present vddl_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as
 XMVIN present vddl_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold restart, restart = not (reg and present and quiet and release_n)
-* the timer is also held empty while released, so that every clearing of the latch starts a full hold;
-* otherwise a release cleared by the comparator comes back at once, before the 00h reference has settled
+* the timer is also held empty while released, so that every clearing of the latch starts a full hold.
+* A release cleared by the comparator would otherwise come back at once, before the 00h reference settles
 XMRP1 restart REG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRP2 restart present VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRP3 restart quiet VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

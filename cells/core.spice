@@ -25,6 +25,11 @@ XMF3 fb VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=8 ad=1.45 as=1.45 pd=10.6
 * holds fb low at power-up, before any current flows
 XCF fb VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
+* alive: without core current the detectors hold their last state, so a core that collapses in a
+* supply dip would keep reg high; a copy of the core current into 10 mohm is a fourth input of reg
+XMDA alive VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=2 ad=0.87 as=0.87 pd=6.6 ps=6.6 ; 0.25 to 0.5 ua, alive near vdd
+XRDA alive VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356 ; 10 mohm, alive under a threshold below about 0.1 ua
+
 * regulating: inb - ina above -n vt ln 2, about -23 mv
 XMR1 VDD INB t2 VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=4 m=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; twice mr2
 XMR2 rb INA t2 VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -48,13 +53,15 @@ XMI1P fbn fb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.6
 XMI2N FORMED fbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMI2P FORMED fbn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
-* reg = formed and regulating and swing
+* reg = formed and regulating and swing and alive
 XMA1N regn fb na VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA2N na rb nw VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMA4N nw wb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMA4N nw wb nd VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMA5N nd alive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA1P regn fb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA2P regn rb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA4P regn wb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMA5P regn alive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA3N REG regn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA3P REG regn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
@@ -62,4 +69,5 @@ XMA3P REG regn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4
 Cwire_vref VREF VSS 20f
 Cwire_vpb VPB VSS 15f
 Cwire_reg REG VSS 5f
+Cwire_alive alive VSS 2f
 .ends core

@@ -26,9 +26,9 @@ XMF3 fb VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=8 ad=1.45 as=1.45 pd=10.6
 XCF fb VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * alive: without core current the detectors hold their last state, so a core that collapses in a
-* supply dip would keep reg high; a copy of the core current into 10 mohm is a fourth input of reg
-XMDA alive VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=2 ad=0.87 as=0.87 pd=6.6 ps=6.6 ; 0.25 to 0.5 ua, alive near vdd
-XRDA alive VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356 ; 10 mohm, alive under a threshold below about 0.1 ua
+* supply dip would keep reg high; a copy of the core current into 30 mohm is a fourth input of reg
+XMDA alive VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=2 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; 0.3 to 1 ua, alive at vdd at every corner
+XRDA alive VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4068 ; 30 mohm, so that alive stays within a pmos threshold of vdd at 5.5 v, ff hot
 
 * regulating: inb - ina above -n vt ln 2, about -23 mv
 XMR1 VDD INB t2 VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=4 m=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; twice mr2

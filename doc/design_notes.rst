@@ -292,3 +292,67 @@ The replica's gate on the load node d1 cost about 2 degrees of phase margin
 at tt, 3.3 V (75.1 to 73.0 degrees). The worst margin is 70.9 degrees at
 ff_hot, 5.5 V. The forming time at tt, 1.55 V grew from 3.15 to 5.1 us
 with the detector change; the device that causes it was not isolated.
+
+Re-release while a cleared code settles
+---------------------------------------
+
+With code 20H loaded, RSTB fell at the falling threshold, the trim block
+returned to 00H at once, and the reference tap dropped 7 % while VREF first
+dipped and then took about 3 us to rise. The comparator read high again
+within 0.1 us and, since the hold had long run out, RSTB rose again with
+VREF 9 % low. The hold timer is now held empty while RSTB is released, so
+every clearing of the release starts a full hold. Before the first release
+the comparator still does not restart the hold, so the thresholds measured on
+slow ramps do not grow.
+
+Comparator held high by its own hysteresis
+------------------------------------------
+
+At ss_cold with code 20H, the comparator read high for a moment while the
+cleared code settled, and the hysteresis switch, driven by the comparator,
+latched it there. The hysteresis switch now follows the release latch.
+
+Core collapse in a fast dip
+---------------------------
+
+With code 20H at tt, the core collapsed in the dip to 1.45 V (VREF 0.155 V,
+INB and EMIT both at 0.16 V), but REG stayed high: without core current the
+detectors hold their last state. The hold's own reference collapsed too, the
+comparator's reference went with VREF, and RSTB rose at 1.536 V with VREF
+85 % low. REG now has a fourth input, a copy of the core current into
+30 Mohm, which falls when the core current stops and restarts the hold.
+Pulling the formed detector low instead, the first attempt, made the loop
+oscillate between 2 and 5.5 V after a zero-state start at 5.5 V, because it
+held the start-up on longer. A W = 3 um copy into 10 Mohm, the second,
+reached only 1.5 V at 5.5 V, ff_hot, where VPB sits 0.8 V under VDD and the
+copy runs in weak inversion, so the gate's PMOS held REG low and RSTB never
+rose. The copy is now W = 6 um into 30 Mohm.
+
+Spike when a large code loads
+-----------------------------
+
+Loading code 20H at 1.73 V (tt) sends VREF to 1.344 V for about 0.6 us
+before it settles 7.6 % low, and EMIT to -0.08 V. The comparator reads the
+supply as low, so the reset clears and, after its hold, loads the code again
+while the supply stays there. This is the loop's large-signal response to
+the step of R1, not charge from the switch gate: a slower turn-off edge made
+the peak larger (1.394 V). Charge dummies on the weight-32 switch cut the
+spike to +2.4 % but latched VREF at 3.48 V after a carry in the ff_hot trim
+testbench, dummies on every switch did the same from code -8, and a
+persistence filter on the comparator's clearing path could not separate the
+2.2 us spike from the 1.1 us that the supply dips read low. None of these is
+in the circuit. At ff_hot the cycle can end its hold within the first 0.2 V
+of the ramp back to 3.3 V, before the slew detector acts, and RSTB then rises
+with VREF 2.9 % off.
+
+Reset taps and temperature
+--------------------------
+
+A loaded code moves VREF by 0.19 % a code at ss_cold, 0.24 % at tt and
+0.32 % at ff_hot, because the trim acts on the PTAT term. Taps fixed at the
+27 C group centres left code 20H at ff_hot with its falling threshold below
+1.45 V. The end taps are placed instead for the spread over the corners
+(0.892 and 1.050 of the 00H ratio), which keeps the hysteresis with codes
+1FH and 20H within 30 to 120 mV at all three corners with 0.3 to 0.6 % of
+VREF to spare. The other taps round to the nearest group of eight codes,
+which takes TRIM2 as a fourth select line.

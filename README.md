@@ -12,7 +12,7 @@ This is the first cut: every block is transistors, simulated as schematics with 
    +--> startup --(VPB, FORMED, THIRD)--+                                     |
    |                                    v                                     |
    +--> bgr_amp --(VPB)--> detector --REG--> por --RSTB---------------------->+--> trim_loader --> TRIM[5:0]
-   |     ^  ^   \                        ^    ^ SEL3..5 (VDD domain)  ^           ^               |
+   |     ^  ^   \                        ^    ^ SEL2..5 (VDD domain)  ^           ^               |
    |   INA INB   VREF -------------------+----|-----------> VREF (2 pF, 1 Mohm)   memory read port |
    |     |  |     | (VCORE joined at top)     | RELEASE                                            |
    |    bgr_core (Kuijk, PNP 1:8) <-- R1 || trim ladder <-- level shifters VDDL to VDD <-----------+
@@ -22,25 +22,25 @@ This is the first cut: every block is transistors, simulated as schematics with 
 | Cell | File | Ports |
 |---|---|---|
 | bgr_core | cells/bgr_core.spice | VREF VSS INA INB EMIT |
-| bgr_amp | cells/bgr_amp.spice | VDD VSS INP INN VPB VREF THIRD |
+| bgr_amp | cells/bgr_amp.spice | VDD VSS INP INN VPB VREF THIRD FLOOR |
 | startup | cells/startup.spice | VDD VSS VPB FORMED THIRD |
 | core | cells/core.spice | VDD VSS VREF VCORE VPB INA INB EMIT REG |
-| por | cells/por.spice | VDD VSS VDDL VREF VPB REG RSTB SEL3 SEL4 SEL5 RELEASE |
-| trim | cells/trim.spice | VDD VSS VDDL TRIM0 to TRIM5 INB EMIT SEL3 SEL4 SEL5 RELEASE |
+| por | cells/por.spice | VDD VSS VDDL VREF VPB REG RSTB SEL2 SEL3 SEL4 SEL5 RELEASE |
+| trim | cells/trim.spice | VDD VSS VDDL TRIM0 to TRIM5 INB EMIT SEL2 SEL3 SEL4 SEL5 RELEASE |
 | nitstay | cells/nitstay.spice | VDD VSS VDDL VREF RSTB TRIM0 to TRIM5 |
 | trim_loader | rtl/trim_loader.sv | clk rst_n nvm_data[5:0] nvm_read trim[5:0] |
 
-The core cell brings the amplifier output (VREF) and the top of its resistors (VCORE) out separately; the top level joins them, and the loop testbench breaks the loop there. THIRD is the start-up divider's VDD/3 node, which also biases the amplifier's second NMOS cascode. RELEASE is the reset's release in the VDD domain, and SEL3 to SEL5 are the level-shifted upper trim bits.
+The core cell brings the amplifier output (VREF) and the top of its resistors (VCORE) out separately; the top level joins them, and the loop testbench breaks the loop there. THIRD is the start-up divider's VDD/3 node, which also biases the amplifier's second NMOS cascode, and FLOOR is the top of a replica of the amplifier's output stack. RELEASE is the reset's release in the VDD domain, and SEL2 to SEL5 are the level-shifted upper trim bits.
 
 ## Power-on reset
 
 RSTB rises when all of these hold:
 
 - the comparator reads VDD above its rising threshold (1.68 V nominal), against a tap of a 20 Mohm string on VREF;
-- REG is high: the core has formed (INB - EMIT above n VT ln 2), the loop balances (INB - INA above about -23 mV) and the amplifier's first stage has swing left (VPB at least n VT ln 8 above a replica of its output stack);
+- REG is high: the core carries current, it has formed (INB - EMIT above n VT ln 2), the loop balances (INB - INA above about -23 mV) and the amplifier's first stage has swing left (VPB at least n VT ln 8 above a replica of its output stack);
 - a hold of 10 to 20 us has run out since the last of REG low, VDDL absent (below about 0.8 V) and VDD slewing faster than about 30 mV/us.
 
-The comparator only gates the release, so slow ramps see the thresholds themselves. Once released, RSTB falls when the comparator reads VDD below its falling threshold (1.58 V nominal), when VDDL is lost, or when the core loses the comparator's tail current. The trim block holds its switches at code 00H from the VDD side while RELEASE is low, so the core sees 00H whatever the order of the supplies, and the loader sees a reset whenever VDDL arrives after VDD. The comparator's reference tap follows TRIM[5:3], one tap for each group of eight codes, so that a loaded code moves the falling threshold by about 1 % at 27 C at most.
+The comparator only gates the release before the first rise, so slow ramps see the thresholds themselves. Once released, RSTB falls when the comparator reads VDD below its falling threshold (1.58 V nominal), when VDDL is lost, or when the core loses the comparator's tail current, and every such fall starts a full hold. The trim block holds its switches at code 00H from the VDD side while RELEASE is low, so the core sees 00H whatever the order of the supplies, and the loader sees a reset whenever VDDL arrives after VDD. The comparator's reference tap follows TRIM[5:2], rounded to the nearest group of eight codes, so that a loaded code moves the falling threshold by about 1 % at 27 C at most; the end taps are placed for the spread of the trim's effect over temperature.
 
 ## Results
 

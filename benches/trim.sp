@@ -25,6 +25,19 @@ Rt5 b5 t5 1k
 .control
 save v(vref) v(rstb) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
 tran 1u 360u uic
+
+* the resistor model can accept a false operating point, tens of volts off, at a large code
+* step; such a run is repeated once with gear integration, and the post fails a second one
+meas tran lowest min v(vref) from=40u to=360u
+meas tran highest max v(vref) from=40u to=360u
+set sweep_runs = 1
+if lowest < 0.8 or highest > 1.8
+set sweep_runs = 2
+option method=gear
+reset
+tran 1u 360u uic
+end
+echo "sweep_runs = $sweep_runs"
 wrdata trim_wave.txt v(vref) v(rstb) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
 .endc
 .end

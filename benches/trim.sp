@@ -8,13 +8,14 @@ Vdd vdd 0 pwl(0 0 10u {vdd})
 Vddl vddl 0 {vddl}
 
 * binary count from word 20h (code -32) up through 3fh, 00h to 1fh (code 31),
-* one code each 5 us from 40 us on; bits through 1 kohm with 20 ns edges
+* one code each 5 us from 40 us on; bits through 1 kohm with 20 ns edges.
+* The first code arrives at 38 us, well after the release, as the loader's does.
 Vb0 b0 0 pulse(0 {vddl} 45u 20n 20n 4.98u 10u)
 Vb1 b1 0 pulse(0 {vddl} 50u 20n 20n 9.98u 20u)
 Vb2 b2 0 pulse(0 {vddl} 60u 20n 20n 19.98u 40u)
 Vb3 b3 0 pulse(0 {vddl} 80u 20n 20n 39.98u 80u)
 Vb4 b4 0 pulse(0 {vddl} 120u 20n 20n 79.98u 160u)
-Vb5 b5 0 pulse({vddl} 0 200u 20n 20n 159.98u 320u)
+Vb5 b5 0 pwl(0 0 38u 0 38.02u {vddl} 200u {vddl} 200.02u 0)
 Rt0 b0 t0 1k
 Rt1 b1 t1 1k
 Rt2 b2 t2 1k

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it and
 saw only the requirements and the plan. A second reading of the plan added
 cases S1 to S3. Each row gives the failing case, its severity, the fix and the
-row or run that covers it. A case marked *not built* has no test yet and
-stands in ``signoff/pending``.
+row or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -54,22 +53,24 @@ stands in ``signoff/pending``.
      - Below the core's headroom the comparator can read high while only the
        weak pull-down holds RSTB.
      - serious
-     - REG falls when the loop saturates; the reset testbench starts at 0 V
-       and reports the first rise of RSTB. Still open: on a 300 us ramp RSTB
-       rises at 1.26 V, because REG does not see a saturated loop.
-     - por_rising, release_after_core (unmet); brown-out run *not built*
+     - REG falls when the loop saturates: it also requires VPB above a
+       replica floor of the output stack, and core current. The reset
+       testbench starts at 0 V and reports the first rise of RSTB.
+     - por_rising, release_after_core, brownout_release
    * - R7
      - Hysteresis collapses once trimmed, because the falling threshold uses
        the trimmed VREF.
      - serious
-     - Nominal hysteresis of 100 mV (taps 0.180 and 0.191).
-     - por_hysteresis; brown-out run with codes 1FH and 20H *not built*
+     - Nominal hysteresis of 100 mV (taps 0.180 and 0.191), and a reference
+       tap that follows the loaded code.
+     - por_hysteresis, brownout_hysteresis_1f, brownout_hysteresis_20
    * - R8
      - Trimming to 1.21 V leaves a slope at 125 C, and the trimmed budget did
        not close.
      - serious
      - Trim target 1.219 V, between 1.21 V and the zero-drift value.
-     - vref_trimmed, function; mismatch sweep of the trimmed error *not built*
+     - vref_trimmed, function; ``make trimmed-mismatch``, recorded in the
+       error budget
    * - R9
      - Narrow resistors give 35 mV of 3-sigma spread at 00H and break the
        carry step.
@@ -127,14 +128,15 @@ stands in ``signoff/pending``.
      - serious
      - REG and its hold gate only the rise of RSTB; once released, only the
        comparator or loss of its tail pulls RSTB low.
-     - function at both ramps; a run with code 1FH at 125 C *not built*
+     - function at both ramps; brownout at ff_hot (code 1FH loaded at
+       125 C)
    * - S3
      - Loading a code of +20 at 125 C cancels the reset hysteresis, so RSTB
        oscillates on a slow supply.
      - serious
-     - Shift the VREF tap of the reset comparator with the upper trim bits.
-       *Not built*: the reference string has spare taps for it.
-     - listed in ``signoff/pending``
+     - The VREF tap of the reset comparator follows TRIM[5:2], rounded to
+       the nearest group of eight codes.
+     - brownout_hysteresis_1f, brownout_hysteresis_20
 
 Review of the first cut
 -----------------------
@@ -237,7 +239,9 @@ V1 to V6 from the review of the revised plan.
    * - V5
      - Tap selection by the upper bits alone leaves a one-sided residual.
      - minor
-     - Taps at the centre of each group of eight codes.
+     - Nearest rounding, (c + 4) >> 3 over nine taps, with TRIM2 as a
+       fourth select line; the end taps placed for the trim's larger effect
+       at 125 C.
      - brownout_hysteresis_1f, brownout_hysteresis_20
    * - V6
      - A fixed 100 mV swing margin would keep REG low below 1.655 V at

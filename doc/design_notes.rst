@@ -356,3 +356,15 @@ A loaded code moves VREF by 0.19 % a code at ss_cold, 0.24 % at tt and
 1FH and 20H within 30 to 120 mV at all three corners with 0.3 to 0.6 % of
 VREF to spare. The other taps round to the nearest group of eight codes,
 which takes TRIM2 as a fourth select line.
+
+Latch with a code at the release
+--------------------------------
+
+The trim testbench first applied code 20H on the pins from time zero, so the
+code reached the switches at the instant of the release. In one tt mismatch
+sample (of 90 runs) VREF then stayed at 2.86 V, and a repeat with Gear
+integration gave the same state, so it is taken as a state of the circuit
+rather than of the solver. The loader applies its code 18 clocks after the
+release. The testbench now holds 00H until 11 us after the release, which ran
+clean in the 12 tt samples tried. The latch itself is not analysed yet and
+stands as an open hazard in ``signoff/pending``.

@@ -26,6 +26,18 @@ Rt5 t5 0 1k
 * about 4 mV early on the falling ramp
 .control
 tran 1u 474u uic
+
+* a run whose release never comes is repeated once with a 0.2 us step and no device bypass,
+* because a large step at the comparator's trip can land on a false solution of the resistor model
+meas tran rstb_peak max v(rstb)
+set reset_runs = 1
+if rstb_peak < 0.5
+set reset_runs = 2
+option bypass=0
+reset
+tran 1u 474u 0 0.2u uic
+end
+echo "reset_runs = $reset_runs"
 wrdata por_wave.txt v(vdd) v(rstb)
 .endc
 .end

@@ -249,3 +249,36 @@ V1 to V6 from the review of the revised plan.
      - minor
      - The margin is n VT ln 8 against a replica at the stack's current.
      - por_rising at ss_cold, 3 sigma
+
+Crossed corners
+---------------
+
+The short testbenches of each block were run once, nominal and outside CI,
+at crossings that the specification's ranges allow (``make crossed``, the
+corners of ``corners/crossed.toml``), on revision e22a157. Only the first
+three crossings below were completed before the run was stopped; sf_hot,
+fs_cold, fs_hot and the two crossings of the passives against the transistors
+were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Crossing
+     - Result
+     - Status
+   * - ss, -40 C, 5.5 V
+     - startup 7.45 us, line 0.78 mV, phase margin 72.7 deg, reset
+       1.681 V rising with 100 mV hysteresis. The trim testbench ended with
+       RSTB low, so it gave no figures.
+     - trim testbench open
+   * - ff, 125 C, 1.8 V
+     - startup 4.23 us, line 1.48 mV, phase margin 71.0 deg, reset 1.654 V
+       rising with 95 mV hysteresis. The trim testbench's reset released
+       later than its first code on that revision.
+     - trim testbench open
+   * - sf, -40 C, 1.8 V
+     - startup 6.96 us, line 0.57 mV, phase margin 69.8 deg, trim steps
+       0.183 to 0.191 % with ranges of 5.7 and 6.0 %. The reset rises at
+       1.731 V and falls at 1.578 V, 153 mV of hysteresis against 120 mV.
+     - reset hysteresis missed

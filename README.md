@@ -2,7 +2,7 @@
 
 nitstay is a 1.21 V bandgap reference IP on SKY130 for microcontrollers that run directly from a 1.8 to 5.5 V supply over -40 to 125 C. A Kuijk core of substrate PNPs at 1:8 is regulated by a two-stage Miller amplifier whose PMOS output drives VREF. A wide-range start-up forms the core from 1.55 V, a power-on-reset comparator holds RSTB low until the supply and the core are up, and a 6-bit trim ladder across the core's PTAT resistor takes a two's complement code that a small SystemVerilog loader copies from the non-volatile memory after reset. The main figure is VREF within 2 % of 1.21 V after one trim at 27 C and 3.3 V.
 
-This is the first cut: every block is transistors, simulated as schematics with estimated wire loads. The core is not drawn yet.
+Every block is transistors, simulated as schematics with estimated wire loads. The core is not drawn yet.
 
 ## Block diagram
 
@@ -44,38 +44,39 @@ The comparator only gates the release before the first rise, so slow ramps see t
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), with the bench named in the table, and is the worst over the corners tt, ss_cold and ff_hot. Mismatch rows are judged over 30 fixed-seed samples.
+Every figure below comes from the schematic (no layout is extracted yet) and is the worst over the corners tt, ss_cold and ff_hot, from one run of `.ci/run` on a clean clone of revision d47c652 (testbenches trim and por) or of revision e22a157 (every other testbench; the two differ only in those two testbenches). Mismatch rows are judged over 30 fixed-seed samples, and their figure is the worse of mean minus and mean plus 3 sigma. Rows marked own are the project's, in `signoff/nitstay.toml`; the others are locked in `signoff/nitstay.limits.toml`. The stretch rows gate nothing.
 
-| Row | Limit | Worst figure | Where | Bench | View | Status |
-|---|---|---|---|---|---|---|
-| function_tt | at most 2 % | 0.87 % | tt, 300 us ramp to 5.5 V | powerup | schematic | met |
-| function | at most 2 % | 0.87 % | tt, 300 us ramp to 5.5 V | powerup | schematic | met |
-| vref_trimmed | at most 2 % | 0.92 % | ss_cold | trimmed | schematic | met |
-| drift (stretch) | at most 40 ppm/C | 30 ppm/C | tt, 3.3 V | trimmed | schematic | met |
-| startup_settling | at most 1 % | 0.58 % | ss_cold, 300 us ramp to 5.5 V | powerup | schematic | met |
-| release_after_core | at most 1 % | 7.8 % | ss_cold, 10 us ramp to 5.5 V | powerup | schematic | unmet |
-| startup_off | at most 5 nA | 0.04 nA | ff_hot, 5.5 V | powerup | schematic | met |
-| startup_zero_state | at most 30 us | 6.5 us | ss_cold, 5.5 V | startup | schematic | met |
-| startup_offset (own row) | at most 30 us | 4.6 us | ss_cold, 1.8 V, 2.3 mV offset | offset | schematic | met |
-| supply_current | at most 40 uA | 20.7 uA | tt, 3.3 V | powerup | schematic | met |
-| line_regulation | at most 6 mV | 1.7 mV | ff_hot | line | schematic | met |
-| regulation_1v55 | at most 6 mV | 0.51 mV | ss_cold | line | schematic | met |
-| phase_margin | at least 50 deg | 72.6 deg | ff_hot, 5.5 V | loop | schematic | met |
-| psrr (stretch) | at least 35 dB | 8.8 dB | ss_cold | psrr | schematic | unmet |
-| vref_untrimmed | 1.1616 to 1.2584 V | 1.1839 to 1.2287 V | ff_hot and tt, 3 sigma | trim | schematic | met |
-| trim_step_min | at least 0.17 % | 0.194 % | ff_hot, 3 sigma | trim | schematic | met |
-| trim_step_max | at most 0.30 % | 0.286 % | ss_cold, 3 sigma | trim | schematic | met |
-| trim_range_up | at least 5 % | 7.26 % | ss_cold, 3 sigma | trim | schematic | met |
-| trim_range_down | at least 5 % | 7.57 % | ss_cold, 3 sigma | trim | schematic | met |
-| por_rising | 1.55 to 1.78 V | 1.611 to 1.726 V | ff_hot and ss_cold, 3 sigma | por | schematic | met |
-| por_hysteresis | 30 to 120 mV | 159 mV | ss_cold, 3 sigma | por | schematic | unmet |
-| model_agreement | at most 4 mV | | | model | | not built |
-| logic_bench, logic_reset | 0 | | | logic | | not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | flow | | not built |
+| Row | Limit | Worst figure | Where | Testbench | Status |
+|---|---|---|---|---|---|
+| function_tt | at most 2 % | 0.864 % | tt, 300 us ramp to 5.5 V | powerup | met |
+| function | at most 2 % | 0.864 % | tt, 300 us ramp to 5.5 V | powerup | met |
+| vref_trimmed | at most 2 % | 0.908 % | ss_cold | trimmed | met |
+| drift (stretch) | at most 40 ppm/C | 27.3 ppm/C | tt, 3.3 V | trimmed | met |
+| startup_settling | at most 1 % | 0.585 % | ss_cold, 300 us ramp to 5.5 V | powerup | met |
+| release_after_core | at most 1 % | 0.247 % | ss_cold, 300 us ramp to 1.8 V | powerup | met |
+| startup_off | at most 5 nA | 0.038 nA | ff_hot, 5.5 V | powerup | met |
+| startup_zero_state | at most 30 us | 7.46 us | ss_cold, 1.55 V | startup | met |
+| startup_offset (own) | at most 30 us | 5.99 us | ss_cold, 1.8 V, 2.3 mV offset | offset | met |
+| supply_current | at most 40 uA | 21.6 uA | tt, 3.3 V | powerup | met |
+| line_regulation | at most 6 mV | 1.48 mV | ff_hot | line | met |
+| regulation_1v55 | at most 6 mV | 0.51 mV | ss_cold | line | met |
+| phase_margin | at least 50 deg | 70.3 deg | ff_hot, 5.5 V | loop | met |
+| psrr (stretch) | at least 35 dB | 8.25 dB | ss_cold | psrr | unmet |
+@TRIMPOR@
+| brownout_hysteresis_1f (own) | 30 to 120 mV | 41.7 to 117.1 mV | ff_hot and ss_cold | brownout | met |
+| brownout_hysteresis_20 (own) | 30 to 120 mV | 45.8 to 111.4 mV | ss_cold and ff_hot | brownout | met |
+| brownout_release (own) | at most 1 % | 2.91 % | ff_hot, code 20H | brownout | unmet |
+| brownout_reload (own) | 0 | 0 | every corner | brownout | met |
+| supply_order_reset (own) | at most 0.2 V | 0.053 V | ss_cold | brownout | met |
+| model_agreement | at most 4 mV | | | model | not built |
+| logic_bench, logic_reset | 0 | | | logic | not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | flow | not built |
 
-The figures are from one run of `.ci/run`, that is `signoff run signoff/nitstay.toml`, on a clean clone of this revision; the stretch rows psrr and drift are printed by the same run and gate nothing. With a 3 sigma row, the figure is the worst of mean minus and mean plus 3 sigma. At 3.3 V and 27 C the typical part draws 20.7 uA, the loop crosses over at 0.25 MHz, and the loaded code is 5 at every corner (target 1.219 V).
+At 3.3 V and 27 C the typical part draws 21.6 uA, the loop crosses over near 0.25 MHz, and the loaded code is 5 at every corner (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.97 mV at mean plus 3 sigma (`make trimmed-mismatch`, recorded in `doc/error_budget.rst` with its limits). Rows not met yet, and everything not built yet, are listed in `signoff/pending` with their reasons.
 
-Rows not met yet, and everything not built yet, are listed in `signoff/pending` with their reasons.
+### CI time
+
+@CPU@
 
 ## Getting started
 
@@ -86,7 +87,7 @@ make powerup
 python3 -m pip install pytest && make test
 ```
 
-`make signoff` runs the whole sign-off, 36 minutes on 8 cores. `.ci/run` is what continuous integration runs: it installs pytest, builds from source, runs `make test` and then `signoff run` on every configuration in `signoff/`.
+`make signoff` runs the whole sign-off (about 26 minutes on 8 cores). `.ci/run` is what continuous integration runs: it installs pytest, builds from source, runs `make test` and then `signoff run` on every configuration in `signoff/`. Three longer records are make targets outside CI: `make trimmed-full` (the trimmed testbench at nine temperatures), `make trimmed-mismatch` (30 mismatch samples of the trimmed error) and `make crossed` (each block's short testbenches at the crossed corners of `corners/crossed.toml`).
 
 ## Tools
 

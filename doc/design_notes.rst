@@ -368,3 +368,13 @@ rather than of the solver. The loader applies its code 18 clocks after the
 release. The testbench now holds 00H until 11 us after the release, which ran
 clean in the 12 tt samples tried. The latch itself is not analysed yet and
 stands as an open hazard in ``signoff/pending``.
+
+Unsettled first trim code
+-------------------------
+
+Once the trim testbench applied its first code after the release, at 58 us,
+that code (20H, 7.6 % below 00H) had 6.5 us to settle before it was sampled.
+In one ss_cold sample the step from 20H to 21H then read 0.136 % against
+0.216 % or more for every other step, because VREF was still falling, and
+trim_step_min missed at 3 sigma (0.157 %). The first code needs a longer
+hold than the 5 us of the others.

@@ -62,7 +62,13 @@ Every figure below comes from the schematic (no layout is extracted yet) and is 
 | regulation_1v55 | at most 6 mV | 0.51 mV | ss_cold | line | met |
 | phase_margin | at least 50 deg | 70.3 deg | ff_hot, 5.5 V | loop | met |
 | psrr (stretch) | at least 35 dB | 8.25 dB | ss_cold | psrr | unmet |
-@TRIMPOR@
+| vref_untrimmed | 1.1616 to 1.2584 V | 1.1796 to 1.2327 V | ff_hot and ss_cold, 3 sigma | trim | met |
+| trim_step_min | at least 0.17 % | 0.157 % | ss_cold, 3 sigma | trim | unmet |
+| trim_step_max | at most 0.30 % | 0.289 % | ss_cold, 3 sigma | trim | met |
+| trim_range_up | at least 5 % | 7.28 % | ss_cold, 3 sigma | trim | met |
+| trim_range_down | at least 5 % | 7.54 % | ss_cold, 3 sigma | trim | met |
+| por_rising | 1.55 to 1.78 V | 1.617 to 1.715 V | ff_hot and ss_cold, 3 sigma | por | met |
+| por_hysteresis | 30 to 120 mV | 92.7 to 103.5 mV | ff_hot and ss_cold, 3 sigma | por | met |
 | brownout_hysteresis_1f (own) | 30 to 120 mV | 41.7 to 117.1 mV | ff_hot and ss_cold | brownout | met |
 | brownout_hysteresis_20 (own) | 30 to 120 mV | 45.8 to 111.4 mV | ss_cold and ff_hot | brownout | met |
 | brownout_release (own) | at most 1 % | 2.91 % | ff_hot, code 20H | brownout | unmet |
@@ -76,7 +82,18 @@ At 3.3 V and 27 C the typical part draws 21.6 uA, the loop crosses over near 0.2
 
 ### CI time
 
-@CPU@
+Measured by `/usr/bin/time -v bash .ci/run` on a clean clone of revision e22a157 with an empty HOME, on this 8-core machine with nothing else running: 25 min 49 s of wall time and 186 CPU minutes (user plus system), over the 150-minute budget. A testbench's CPU minutes below are the sum of its runs' durations, each run one single-threaded ngspice on one core, and they add up to the measured total. The trim testbench takes about 77 s a run when eight run side by side, against about 40 s alone. Revision d47c652 moved the trim testbench's sweep 20 us later and lets the reset testbench repeat one run.
+
+| Testbench | Runs | CPU minutes |
+|---|---|---|
+| trim | 90 | 115.9 |
+| por | 90 | 21.0 |
+| powerup | 13 | 15.5 |
+| brownout | 3 | 10.5 |
+| trimmed | 3 | 10.0 |
+| loop | 9 | 7.5 |
+| line, psrr, startup, offset | 15 | 4.9 |
+| faults (startup_zero_state with the planted diode) | 6 | under 1 |
 
 ## Getting started
 

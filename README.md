@@ -68,7 +68,7 @@ Every figure below comes from the schematic (no layout is extracted yet) and is 
 | trim_range_up | at least 5 % | 7.28 % | ss_cold, 3 sigma | trim | met |
 | trim_range_down | at least 5 % | 7.54 % | ss_cold, 3 sigma | trim | met |
 | por_rising | 1.55 to 1.78 V | 1.617 to 1.715 V | ff_hot and ss_cold, 3 sigma | por | met |
-| por_hysteresis | 30 to 120 mV | 92.7 to 103.5 mV | ff_hot and ss_cold, 3 sigma | por | met |
+| por_hysteresis | 30 to 120 mV | 92.8 to 103.5 mV | ff_hot and ss_cold, 3 sigma | por | met |
 | brownout_hysteresis_1f (own) | 30 to 120 mV | 41.7 to 117.1 mV | ff_hot and ss_cold | brownout | met |
 | brownout_hysteresis_20 (own) | 30 to 120 mV | 45.8 to 111.4 mV | ss_cold and ff_hot | brownout | met |
 | brownout_release (own) | at most 1 % | 2.91 % | ff_hot, code 20H | brownout | unmet |

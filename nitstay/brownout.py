@@ -53,8 +53,12 @@ def plan(order, vddl, brownout):
         window = (edges[SLOW_STEPS[0]], edges[SLOW_STEPS[1] + 1])
     else:
         vdd.append((LOADED_AT + 10e-6, 3.3))
-    return [point for index, point in enumerate(vdd) if index == 0 or point[0] > vdd[index - 1][0]], \
-        [point for index, point in enumerate(vddl_points) if index == 0 or point[0] > vddl_points[index - 1][0]], window
+    return increasing(vdd), increasing(vddl_points), window
+
+
+def increasing(points):
+    """Corners of a waveform without those that repeat the time before them."""
+    return [point for index, point in enumerate(points) if index == 0 or point[0] > points[index - 1][0]]
 
 
 def loaded_word(table, instant, vddl):

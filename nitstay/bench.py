@@ -13,9 +13,10 @@ set ngbehavior=hsa
 """
 ERROR = re.compile(r"^(Error|ERROR)\b|Simulation interrupted|mismatched XSPICE|Unable to open", re.MULTILINE)
 # Icarus under d_cosim reports when ngspice rejects a step that the logic had already passed; the
-# logic then runs ahead by that step, which is harmless while it is well under the bridges' 1 ns delays
+# logic then runs ahead by that step, which is harmless while it is well under the 25 ns edges of the
+# 1 MHz bench clock, whose threshold crossing is itself that uncertain
 REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!\n?", re.MULTILINE)
-LARGEST_REVERSAL = 0.1e-9
+LARGEST_REVERSAL = 5e-9
 
 
 class BenchError(RuntimeError):

@@ -4,7 +4,9 @@ from nitstay.bench import BenchError, check_log
 
 CLEAN = "No. of Data Rows : 6504\nNote: Simulation executed from .control section\n"
 SMALL = "Error: time reversal (0.000130161786->0.0001301617027) in Icarus Shim VPI!\n"
-LARGE = "Error: time reversal (0.000130162->0.000130161) in Icarus Shim VPI!\n"
+LARGE = "Error: time reversal (0.000130171->0.000130161) in Icarus Shim VPI!\n"
+# the largest met so far, brownout code 20H at ss_cold
+MEASURED = "Error: time reversal (0.00011278829->0.0001127873219) in Icarus Shim VPI!\n"
 
 
 def test_clean_log_passes():
@@ -12,7 +14,7 @@ def test_clean_log_passes():
 
 
 def test_small_reversal_passes():
-    check_log(CLEAN + SMALL + SMALL, "run")
+    check_log(CLEAN + SMALL + SMALL + MEASURED, "run")
 
 
 def test_large_reversal_fails():

@@ -5,6 +5,7 @@ from nitstay.trimpost import code_sweep, codes_at, read_codes
 from nitstay.waveform import crossings, read_table, value_at
 
 VDDL = 1.8
+VDD = 3.3
 
 
 def write(path, rows):
@@ -40,7 +41,7 @@ def test_interpolation_and_crossings():
         value_at(times, values, 3.0)
 
 
-def counting_wave(path, order, vref_of, reset=lambda time: time >= 10e-6):
+def counting_wave(path, order, vref_of, reset=lambda time: time >= 10e-6, high=VDDL):
     """A code sweep as the trim testbench writes it, 5 us a code after a 40 us power-up."""
     rows = []
     for slot, code in enumerate(order):
@@ -49,7 +50,7 @@ def counting_wave(path, order, vref_of, reset=lambda time: time >= 10e-6):
         offsets = (0.0, 20e-6, 37e-6, 39.9e-6) if slot == 0 else (0.1e-6, 4.9e-6)
         for offset in offsets:
             time = offset if slot == 0 else 40e-6 + (slot - 1) * 5e-6 + offset
-            row = [time, vref_of(code), time, VDDL if reset(time) else 0.0]
+            row = [time, vref_of(code), time, high if reset(time) else 0.0]
             for bit in bits:
                 row += [time, bit]
             rows.append(row)
@@ -58,8 +59,8 @@ def counting_wave(path, order, vref_of, reset=lambda time: time >= 10e-6):
 
 def test_code_sweep_decodes_the_bits(tmp_path):
     path = tmp_path / "trim_wave.txt"
-    counting_wave(path, list(range(-32, 32)), lambda code: 1.2 + 0.003 * code)
-    sweep = code_sweep(path, VDDL)
+    counting_wave(path, list(range(-32, 32)), lambda code: 1.2 + 0.003 * code, high=VDD)
+    sweep = code_sweep(path, VDDL, VDD)
     assert sorted(sweep) == list(range(-32, 32))
     assert sweep[-32] == pytest.approx(1.2 - 0.096)
     assert sweep[31] == pytest.approx(1.2 + 0.093)
@@ -67,24 +68,25 @@ def test_code_sweep_decodes_the_bits(tmp_path):
 
 def test_code_sweep_missing_code_fails(tmp_path):
     path = tmp_path / "trim_wave.txt"
-    counting_wave(path, list(range(-32, 31)), lambda code: 1.2)
+    counting_wave(path, list(range(-32, 31)), lambda code: 1.2, high=VDD)
     with pytest.raises(ValueError):
-        code_sweep(path, VDDL)
+        code_sweep(path, VDDL, VDD)
 
 
 def test_late_release_fails(tmp_path):
     # released 1 us before the first code is sampled, so code -32 may read as 00H
     path = tmp_path / "trim_wave.txt"
-    counting_wave(path, list(range(-32, 32)), lambda code: 1.2, reset=lambda time: time >= 38e-6)
+    counting_wave(path, list(range(-32, 32)), lambda code: 1.2, reset=lambda time: time >= 38e-6, high=VDD)
     with pytest.raises(ValueError, match="code time"):
-        code_sweep(path, VDDL)
+        code_sweep(path, VDDL, VDD)
 
 
 def test_reset_during_the_sweep_fails(tmp_path):
     path = tmp_path / "trim_wave.txt"
-    counting_wave(path, list(range(-32, 32)), lambda code: 1.2, reset=lambda time: 10e-6 <= time < 100e-6)
+    counting_wave(path, list(range(-32, 32)), lambda code: 1.2, reset=lambda time: 10e-6 <= time < 100e-6, high=VDD)
     with pytest.raises(ValueError, match="low at the end"):
-        code_sweep(path, VDDL)
+        code_sweep(path, VDDL, VDD)
+
 
 
 def test_codes_at_a_few_instants(tmp_path):

@@ -253,32 +253,58 @@ V1 to V6 from the review of the revised plan.
 Crossed corners
 ---------------
 
-The short testbenches of each block were run once, nominal and outside CI,
-at crossings that the specification's ranges allow (``make crossed``, the
-corners of ``corners/crossed.toml``), on revision e22a157. Only the first
-three crossings below were completed before the run was stopped; sf_hot,
-fs_cold, fs_hot and the two crossings of the passives against the transistors
-were not run.
+The short testbenches of each block (startup, line, loop, por and trim) were
+run once, nominal and outside CI, at the crossings of
+``corners/crossed.toml`` that the specification's ranges allow, with
+``make crossed`` on revision 72eb338 (schematic). Every crossing completed.
+The trim figures are taken at the crossing's own supply and temperature,
+where the trim rows (defined at 27 C and 3.3 V) do not apply; they show the
+larger effect of the trim at 125 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 46 30
+   :widths: 22 54 24
 
    * - Crossing
      - Result
      - Status
-   * - ss, -40 C, 5.5 V
-     - startup 7.45 us, line 0.78 mV, phase margin 72.7 deg, reset
-       1.681 V rising with 100 mV hysteresis. The trim testbench ended with
-       RSTB low, so it gave no figures.
-     - trim testbench open
-   * - ff, 125 C, 1.8 V
-     - startup 4.23 us, line 1.48 mV, phase margin 71.0 deg, reset 1.654 V
-       rising with 95 mV hysteresis. The trim testbench's reset released
-       later than its first code on that revision.
-     - trim testbench open
+   * - ss, -40 C, 5.5 V, high passives
+     - startup 8.09 us, line 0.78 mV, 1.55 to 1.8 V 0.51 mV, phase margin
+       72.8 deg, reset 1.681 V rising with 100.7 mV hysteresis, trim steps
+       0.169 to 0.203 %, ranges 5.7 and 6.0 %
+     - met
+   * - ff, 125 C, 1.8 V, low passives
+     - startup 4.27 us, line 1.44 mV, 0.22 mV, phase margin 71.0 deg, reset
+       1.655 V with 95.5 mV, trim steps 0.322 to 0.327 %, ranges 10.0 and
+       10.4 %
+     - met
    * - sf, -40 C, 1.8 V
-     - startup 6.96 us, line 0.57 mV, phase margin 69.8 deg, trim steps
-       0.183 to 0.191 % with ranges of 5.7 and 6.0 %. The reset rises at
-       1.731 V and falls at 1.578 V, 153 mV of hysteresis against 120 mV.
-     - reset hysteresis missed
+     - startup 7.47 us, line 0.56 mV, 0.50 mV, phase margin 70.8 deg, trim
+       steps 0.184 to 0.189 %. The reset rises at 1.731 V and falls at
+       1.577 V, 154.0 mV of hysteresis against 120 mV: the comparator reads
+       high at 1.676 V, but REG waits for its swing input until 1.718 V,
+       where VPB first stands the detector's margin above the replica floor
+       (34 mV at 1.68 V with VREF already at 1.204 V).
+     - reset hysteresis missed, listed in ``signoff/pending``
+   * - fs, -40 C, 1.8 V
+     - startup 5.71 us, line 0.90 mV, 0.42 mV, phase margin 71.1 deg, reset
+       1.681 V with 100.8 mV, trim steps 0.184 to 0.188 %
+     - met
+   * - sf, 125 C, 5.5 V
+     - startup 5.16 us, line 0.78 mV, 0.25 mV, phase margin 73.5 deg, reset
+       1.651 V with 97.1 mV, trim steps 0.313 to 0.336 %
+     - met
+   * - fs, 125 C, 5.5 V
+     - startup 5.35 us, line 1.67 mV, 0.31 mV, phase margin 72.6 deg, reset
+       1.655 V with 98.4 mV, trim steps 0.317 to 0.335 %
+     - met
+   * - ss, -40 C, low passives
+     - startup 6.14 us, line 0.94 mV, 0.57 mV, phase margin 69.5 deg, reset
+       1.679 V with 97.7 mV, trim steps 0.183 to 0.188 %
+     - met
+   * - ff, 125 C, high passives
+     - startup 6.29 us, line 1.91 mV, 0.18 mV, phase margin 73.7 deg, reset
+       1.653 V with 98.7 mV, trim steps 0.319 to 0.337 %. Signoff did not
+       judge the 0.18 mV as a figure in mV; the line testbench now declares
+       it printed in mV.
+     - met

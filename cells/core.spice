@@ -36,10 +36,11 @@ XMR2 rb INA t2 VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=4 ad=0.58 as=0.58 pd=4.6 ps
 XMR3 rb VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=8 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; half the tail, above mr2's third at balance
 XCR rb VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* swing: vpb above the replica floor by n vt ln 8, about 60 mv cold, so that reg drops while the first stage is saturated
-XMNT3 t3 nbr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=3 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; tail three times the load
+* swing: vpb above the replica floor by n vt ln 2 in weak inversion, more where the pair is not, so that reg drops
+* while the first stage is saturated; ln 8 held reg low to 1.72 v at sf, -40 c, where vref is right from 1.68 v
+XMNT3 t3 nbr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; tail twice the load
 XMW1 VDD VPB t3 VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMW2 wb floor t3 VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=4 m=4 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; four times mw1
+XMW2 wb floor t3 VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=4 m=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; twice mw1
 * the load is mirrored from nbr, not copied from vpb, so that it cannot outrun the tail while
 * the start-up pulls vpb down and nbr is still charging
 XMW4 wp nbr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.6 ps=4.6

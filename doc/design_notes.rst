@@ -150,6 +150,19 @@ swing: VPB must stand n VT ln 8 (about 58 mV cold) above FLOOR, the top of a
 replica of the amplifier's output stack that carries the fold current. The
 worst release_after_core fell from 7.9 % to 0.24 %.
 
+Swing margin at sf, -40 C
+-------------------------
+
+At the crossed corner sf, -40 C, 1.8 V the reset rose at 1.731 V and fell at
+1.577 V, 154 mV of hysteresis against 120 mV. The comparator read high at
+1.676 V, but REG waited for its swing input until 1.718 V: VPB stood only
+34 mV above FLOOR at 1.68 V, with VREF already right (1.204 V), and the
+detector with its n VT ln 8 ratio tripped at about 65 mV. A ratio of 4 moved the rise to 1.706 V
+(128 mV); a ratio of 2 (tail twice the load, the floor side twice the VPB
+side) moves it to 1.680 V (102 mV), set by the comparator again. At
+ss_cold the worst release_after_core went from 0.247 % to 0.308 % (powerup
+testbench, 300 us ramp to 1.8 V).
+
 Swing detector pulled high by its own load
 ------------------------------------------
 

@@ -247,8 +247,9 @@ V1 to V6 from the review of the revised plan.
      - A fixed 100 mV swing margin would keep REG low below 1.655 V at
        ss_cold.
      - minor
-     - The margin is n VT ln 8 against a replica at the stack's current.
-     - por_rising at ss_cold, 3 sigma
+     - The margin is n VT ln 2 against a replica at the stack's current;
+       n VT ln 8 held REG low to 1.72 V at sf, -40 C (crossed corners).
+     - por_rising at ss_cold, 3 sigma; release_after_core
 
 Crossed corners
 ---------------
@@ -257,6 +258,9 @@ The short testbenches of each block (startup, line, loop, por and trim) were
 run once, nominal and outside CI, at the crossings of
 ``corners/crossed.toml`` that the specification's ranges allow, with
 ``make crossed`` on revision 72eb338 (schematic). Every crossing completed.
+The reset testbench was run again at all eight crossings (``signoff sim
+corners/crossed.toml por``) after the swing margin was mended, as the sf,
+-40 C row gives; the reset figures are those of that run.
 The trim figures are taken at the crossing's own supply and temperature,
 where the trim rows (defined at 27 C and 3.3 V) do not apply; they show the
 larger effect of the trim at 125 C.
@@ -280,19 +284,20 @@ larger effect of the trim at 125 C.
      - met
    * - sf, -40 C, 1.8 V
      - startup 7.47 us, line 0.56 mV, 0.50 mV, phase margin 70.8 deg, trim
-       steps 0.184 to 0.189 %. The reset rises at 1.731 V and falls at
-       1.577 V, 154.0 mV of hysteresis against 120 mV: the comparator reads
-       high at 1.676 V, but REG waits for its swing input until 1.718 V,
-       where VPB first stands the detector's margin above the replica floor
-       (34 mV at 1.68 V with VREF already at 1.204 V).
-     - reset hysteresis missed, listed in ``signoff/pending``
+       steps 0.184 to 0.189 %. With the swing margin at n VT ln 8 the reset
+       rose at 1.731 V and fell at 1.577 V, 154.0 mV of hysteresis against
+       120 mV: the comparator read high at 1.676 V, but REG waited for its
+       swing input until 1.718 V (VPB 34 mV above the replica floor at
+       1.68 V, with VREF already at 1.204 V). With the margin at n VT ln 2
+       the reset rises at 1.680 V with 102.0 mV.
+     - missed, mended
    * - fs, -40 C, 1.8 V
      - startup 5.71 us, line 0.90 mV, 0.42 mV, phase margin 71.1 deg, reset
-       1.681 V with 100.8 mV, trim steps 0.184 to 0.188 %
+       1.681 V with 100.2 mV, trim steps 0.184 to 0.188 %
      - met
    * - sf, 125 C, 5.5 V
      - startup 5.16 us, line 0.78 mV, 0.25 mV, phase margin 73.5 deg, reset
-       1.651 V with 97.1 mV, trim steps 0.313 to 0.336 %
+       1.651 V with 97.7 mV, trim steps 0.313 to 0.336 %
      - met
    * - fs, 125 C, 5.5 V
      - startup 5.35 us, line 1.67 mV, 0.31 mV, phase margin 72.6 deg, reset

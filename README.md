@@ -37,7 +37,7 @@ The core cell brings the amplifier output (VREF) and the top of its resistors (V
 RSTB rises when all of these hold:
 
 - the comparator reads VDD above its rising threshold (1.68 V nominal), against a tap of a 20 Mohm string on VREF;
-- REG is high: the core carries current, it has formed (INB - EMIT above n VT ln 2), the loop balances (INB - INA above about -23 mV) and the amplifier's first stage has swing left (VPB at least n VT ln 8 above a replica of its output stack);
+- REG is high: the core carries current, it has formed (INB - EMIT above n VT ln 2), the loop balances (INB - INA above about -23 mV) and the amplifier's first stage has swing left (VPB at least n VT ln 2 above a replica of its output stack);
 - a hold of 10 to 20 us has run out since the last of REG low, VDDL absent (below about 0.8 V) and VDD slewing faster than about 30 mV/us.
 
 The comparator only gates the release before the first rise, so slow ramps see the thresholds themselves. Once released, RSTB falls when the comparator reads VDD below its falling threshold (1.58 V nominal), when VDDL is lost, or when the core loses the comparator's tail current, and every such fall starts a full hold. The trim block holds its switches at code 00H from the VDD side while RELEASE is low, so the core sees 00H whatever the order of the supplies, and the loader sees a reset whenever VDDL arrives after VDD. The comparator's reference tap follows TRIM[5:2], rounded to the nearest group of eight codes, so that a loaded code moves the falling threshold by about 1 % at 27 C at most; the end taps are placed for the spread of the trim's effect over temperature.
@@ -78,7 +78,7 @@ Every figure below comes from the schematic (no layout is extracted yet) and is 
 | logic_bench, logic_reset | 0 | | | logic | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | flow | not built |
 
-At 3.3 V and 27 C the typical part draws 21.6 uA, the loop crosses over near 0.25 MHz, and the loaded code is 5 at every corner (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.97 mV at mean plus 3 sigma (`make trimmed-mismatch`, recorded in `doc/error_budget.rst` with its limits). Rows not met yet, and everything not built yet, are listed in `signoff/pending` with their reasons.
+At 3.3 V and 27 C the typical part draws 21.6 uA, the loop crosses over near 0.25 MHz, and the loaded code is 5 at every corner (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.55 mV at mean plus 3 sigma against 24.2 mV (`make trimmed-mismatch` on revision 72eb338, schematic; recorded in `doc/error_budget.rst`). Rows not met yet, and everything not built yet, are listed in `signoff/pending` with their reasons.
 
 ### CI time
 

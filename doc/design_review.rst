@@ -174,9 +174,11 @@ V1 to V6 from the review of the revised plan.
    * - H3
      - CI spent 280 to 411 CPU minutes against a budget of 150.
      - serious
-     - One resistor instance per series string, a breakpoint-free bench
-       clock, a short trim search, five temperatures in CI, shorter reset
-       and start-up testbenches.
+     - One resistor instance per series string and per set of parallel
+       strings, a breakpoint-free bench clock, a short trim search, five
+       temperatures in CI, shorter reset and start-up testbenches, and a
+       trim testbench on the core and trim block alone with the release
+       driven from a source.
      - CPU minutes by testbench in the README
    * - H4
      - A mismatch sample toggled RSTB at ss_cold.

@@ -42,36 +42,40 @@ RSTB rises when all of these hold:
 
 The comparator only gates the release before the first rise, so slow ramps see the thresholds themselves. Once released, RSTB falls when the comparator reads VDD below its falling threshold (1.58 V nominal), when VDDL is lost, or when the core loses the comparator's tail current, and every such fall starts a full hold. The trim block holds its switches at code 00H from the VDD side while RELEASE is low, so the core sees 00H whatever the order of the supplies, and the loader sees a reset whenever VDDL arrives after VDD. The comparator's reference tap follows TRIM[5:2], rounded to the nearest group of eight codes, so that a loaded code moves the falling threshold by about 1 % at 27 C at most; the end taps are placed for the spread of the trim's effect over temperature.
 
+## Trim
+
+The ladder puts six switched branches of one 201 kohm unit (weights 1 to 32, TRIM5 inverted so that code 00H is mid-range) in parallel with the core's R1, and so trims the PTAT term. Each switch is a native NMOS at the EMIT end, 1 um long with 2 um of width per unit of weight, and each has a dummy of its own size on EMIT whose gate moves in antiphase from a matched slow buffer, so that a loaded code moves VREF without a charge kick: a step from code 10H to 30H in one tt mismatch sample peaks at 1.257 V and dips to 1.154 V on its way from 1.250 V to about 1.158 V (schematic, a one-off run of that step). The level shifters take TRIM[5:0] from VDDL to VDD only while RELEASE is high.
+
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet) and is the worst over the corners tt, ss_cold and ff_hot, from one run of `.ci/run` on a clean clone of revision d47c652 (testbenches trim and por) or of revision e22a157 (every other testbench; the two differ only in those two testbenches). Mismatch rows are judged over 30 fixed-seed samples, and their figure is the worse of mean minus and mean plus 3 sigma. Rows marked own are the project's, in `signoff/nitstay.toml`; the others are locked in `signoff/nitstay.limits.toml`. The stretch rows gate nothing.
+Every figure below comes from the schematic (no layout is extracted yet) and is the worst over the corners tt, ss_cold and ff_hot, from one run of `.ci/run` on a clean clone of revision bc95dd4 (later revisions change only documents). Mismatch rows are judged over 30 fixed-seed samples, and their figure is the worse of mean minus and mean plus 3 sigma. Rows marked own are the project's, in `signoff/nitstay.toml`; the others are locked in `signoff/nitstay.limits.toml`. The stretch rows gate nothing.
 
 | Row | Limit | Worst figure | Where | Testbench | Status |
 |---|---|---|---|---|---|
 | function_tt | at most 2 % | 0.864 % | tt, 300 us ramp to 5.5 V | powerup | met |
 | function | at most 2 % | 0.864 % | tt, 300 us ramp to 5.5 V | powerup | met |
-| vref_trimmed | at most 2 % | 0.908 % | ss_cold | trimmed | met |
-| drift (stretch) | at most 40 ppm/C | 27.3 ppm/C | tt, 3.3 V | trimmed | met |
-| startup_settling | at most 1 % | 0.585 % | ss_cold, 300 us ramp to 5.5 V | powerup | met |
-| release_after_core | at most 1 % | 0.247 % | ss_cold, 300 us ramp to 1.8 V | powerup | met |
+| vref_trimmed | at most 2 % | 0.907 % | ss_cold | trimmed | met |
+| drift (stretch) | at most 40 ppm/C | 27.5 ppm/C | tt, 3.3 V | trimmed | met |
+| startup_settling | at most 1 % | 0.798 % | ss_cold, 300 us ramp to 5.5 V | powerup | met |
+| release_after_core | at most 1 % | 0.308 % | ss_cold, 300 us ramp to 1.8 V | powerup | met |
 | startup_off | at most 5 nA | 0.038 nA | ff_hot, 5.5 V | powerup | met |
-| startup_zero_state | at most 30 us | 7.46 us | ss_cold, 1.55 V | startup | met |
-| startup_offset (own) | at most 30 us | 5.99 us | ss_cold, 1.8 V, 2.3 mV offset | offset | met |
+| startup_zero_state | at most 30 us | 8.10 us | ss_cold, 1.55 V | startup | met |
+| startup_offset (own) | at most 30 us | 6.82 us | ss_cold, 1.8 V, 2.3 mV offset | offset | met |
 | supply_current | at most 40 uA | 21.6 uA | tt, 3.3 V | powerup | met |
-| line_regulation | at most 6 mV | 1.48 mV | ff_hot | line | met |
+| line_regulation | at most 6 mV | 1.44 mV | ff_hot | line | met |
 | regulation_1v55 | at most 6 mV | 0.51 mV | ss_cold | line | met |
-| phase_margin | at least 50 deg | 70.3 deg | ff_hot, 5.5 V | loop | met |
-| psrr (stretch) | at least 35 dB | 8.25 dB | ss_cold | psrr | unmet |
-| vref_untrimmed | 1.1616 to 1.2584 V | 1.1796 to 1.2327 V | ff_hot and ss_cold, 3 sigma | trim | met |
-| trim_step_min | at least 0.17 % | 0.157 % | ss_cold, 3 sigma | trim | unmet |
-| trim_step_max | at most 0.30 % | 0.289 % | ss_cold, 3 sigma | trim | met |
-| trim_range_up | at least 5 % | 7.28 % | ss_cold, 3 sigma | trim | met |
-| trim_range_down | at least 5 % | 7.54 % | ss_cold, 3 sigma | trim | met |
-| por_rising | 1.55 to 1.78 V | 1.617 to 1.715 V | ff_hot and ss_cold, 3 sigma | por | met |
-| por_hysteresis | 30 to 120 mV | 92.8 to 103.5 mV | ff_hot and ss_cold, 3 sigma | por | met |
-| brownout_hysteresis_1f (own) | 30 to 120 mV | 41.7 to 117.1 mV | ff_hot and ss_cold | brownout | met |
-| brownout_hysteresis_20 (own) | 30 to 120 mV | 45.8 to 111.4 mV | ss_cold and ff_hot | brownout | met |
-| brownout_release (own) | at most 1 % | 2.91 % | ff_hot, code 20H | brownout | unmet |
+| phase_margin | at least 50 deg | 71.3 deg | ff_hot, 5.5 V | loop | met |
+| psrr (stretch) | at least 35 dB | 7.79 dB | ss_cold | psrr | unmet |
+| vref_untrimmed | 1.1616 to 1.2584 V | 1.185 to 1.226 V | ff_hot and ss_cold, 3 sigma | trim | met |
+| trim_step_min | at least 0.17 % | 0.206 % | ff_hot, 3 sigma | trim | met |
+| trim_step_max | at most 0.30 % | 0.274 % | tt, 3 sigma | trim | met |
+| trim_range_up | at least 5 % | 7.30 % | ss_cold, 3 sigma | trim | met |
+| trim_range_down | at least 5 % | 7.60 % | ss_cold, 3 sigma | trim | met |
+| por_rising | 1.55 to 1.78 V | 1.617 to 1.721 V | ff_hot and ss_cold, 3 sigma | por | met |
+| por_hysteresis | 30 to 120 mV | 92.8 to 103.8 mV | ff_hot and ss_cold, 3 sigma | por | met |
+| brownout_hysteresis_1f (own) | 30 to 120 mV | 42.8 to 119.0 mV | ff_hot and ss_cold | brownout | met |
+| brownout_hysteresis_20 (own) | 30 to 120 mV | 46.3 to 111.6 mV | ss_cold and ff_hot | brownout | met |
+| brownout_release (own) | at most 1 % | 0.178 % | ss_cold | brownout | met |
 | brownout_reload (own) | 0 | 0 | every corner | brownout | met |
 | supply_order_reset (own) | at most 0.2 V | 0.053 V | ss_cold | brownout | met |
 | model_agreement | at most 4 mV | | | model | not built |
@@ -82,18 +86,18 @@ At 3.3 V and 27 C the typical part draws 21.6 uA, the loop crosses over near 0.2
 
 ### CI time
 
-Measured by `/usr/bin/time -v bash .ci/run` on a clean clone of revision e22a157 with an empty HOME, on this 8-core machine with nothing else running: 25 min 49 s of wall time and 186 CPU minutes (user plus system), over the 150-minute budget. A testbench's CPU minutes below are the sum of its runs' durations, each run one single-threaded ngspice on one core, and they add up to the measured total. The trim testbench takes about 77 s a run when eight run side by side, against about 40 s alone. Revision d47c652 moved the trim testbench's sweep 20 us later and lets the reset testbench repeat one run.
+Measured by `/usr/bin/time -v bash .ci/run` on a clean clone of revision bc95dd4 with an empty HOME, on this 8-core machine with nothing else running: 19 min 52 s of wall time and 131.6 CPU minutes (user plus system) against the 150-minute budget. A testbench's CPU minutes below are the sum of its runs' durations, each run one single-threaded ngspice on one core; they add up to 136.6, a little over the measured total because a duration also counts the time a run waits for a core. CPU time of the same runs has differed by up to a third between runs on this machine.
 
 | Testbench | Runs | CPU minutes |
 |---|---|---|
-| trim | 90 | 115.9 |
-| por | 90 | 21.0 |
-| powerup | 13 | 15.5 |
-| brownout | 3 | 10.5 |
-| trimmed | 3 | 10.0 |
-| loop | 9 | 7.5 |
-| line, psrr, startup, offset | 15 | 4.9 |
-| faults (startup_zero_state with the planted diode) | 6 | under 1 |
+| trim | 90 | 56.9 |
+| por | 90 | 30.0 |
+| powerup | 13 | 15.0 |
+| brownout | 3 | 11.9 |
+| trimmed | 3 | 8.6 |
+| loop | 9 | 7.6 |
+| line, psrr, startup, offset | 15 | 5.5 |
+| faults (startup_zero_state with the planted diode) | 6 | 1.3 |
 
 ## Getting started
 
@@ -104,7 +108,7 @@ make powerup
 python3 -m pip install pytest && make test
 ```
 
-`make signoff` runs the whole sign-off (about 26 minutes on 8 cores). `.ci/run` is what continuous integration runs: it installs pytest, builds from source, runs `make test` and then `signoff run` on every configuration in `signoff/`. Three longer records are make targets outside CI: `make trimmed-full` (the trimmed testbench at nine temperatures), `make trimmed-mismatch` (30 mismatch samples of the trimmed error) and `make crossed` (each block's short testbenches at the crossed corners of `corners/crossed.toml`).
+`make signoff` runs the whole sign-off (about 20 minutes on 8 cores). `.ci/run` is what continuous integration runs: it installs pytest, builds from source, runs `make test` and then `signoff run` on every configuration in `signoff/`. Three longer records are make targets outside CI: `make trimmed-full` (the trimmed testbench at nine temperatures), `make trimmed-mismatch` (30 mismatch samples of the trimmed error) and `make crossed` (each block's short testbenches at the crossed corners of `corners/crossed.toml`).
 
 ## Tools
 

@@ -1,7 +1,8 @@
 trim ladder, all 64 codes in two's complement order, 5 us each
 * core and trim wired out by hand, with the release driven from the bench: the reset block only
 * gates the code, and its 20 Mohm string on VREF moved no code by more than 0.04 mV at tt
-.options reltol=1e-4 vntol=1e-7
+* device bypass saves a tenth of the load time and moved no code by more than 0.01 mV at tt
+.options reltol=1e-4 vntol=1e-7 bypass=1
 Xcore vdd 0 vref vref vpb ina inb emit reg core
 Xtrim vdd 0 vddl t0 t1 t2 t3 t4 t5 inb emit sel2 sel3 sel4 sel5 release trim
 Rload vref 0 1Meg

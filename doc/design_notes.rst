@@ -414,9 +414,9 @@ instance with ``m`` and ``mult``, which the kit's model uses to scale the
 mismatch of their parallel sum. With the first code 7 us after the release
 the sweep ends at 345 us, and a run costs 29 to 35 s with eight side by
 side, against 77 s before. Device bypass takes a tenth off that and moved no
-code by more than 0.01 mV at tt. The truncation tolerance and the bit edges
-(1 to 100 ns) made no useful difference: most steps go to the level shifters
-and the loop after each edge.
+code by more than 0.01 mV at tt. Bit edges from 1 to 100 ns made no useful
+difference: most steps go to the level shifters and the loop after each
+edge.
 
 Logic ahead of the analog solver
 --------------------------------

@@ -48,7 +48,7 @@ The ladder puts six switched branches of one 201 kohm unit (weights 1 to 32, TRI
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet) and is the worst over the corners tt, ss_cold and ff_hot, from one run of `.ci/run` on a clean clone of revision bc95dd4 (later revisions change only documents). Mismatch rows are judged over 30 fixed-seed samples, and their figure is the worse of mean minus and mean plus 3 sigma. Rows marked own are the project's, in `signoff/nitstay.toml`; the others are locked in `signoff/nitstay.limits.toml`. The stretch rows gate nothing.
+Every figure below comes from the schematic (no layout is extracted yet) and is the worst over the corners tt, ss_cold and ff_hot, from one run of `.ci/run` on a clean clone of revision 0ed0059 (later revisions change only documents). Mismatch rows are judged over 30 fixed-seed samples, and their figure is the worse of mean minus and mean plus 3 sigma. Rows marked own are the project's, in `signoff/nitstay.toml`; the others are locked in `signoff/nitstay.limits.toml`. The stretch rows gate nothing.
 
 | Row | Limit | Worst figure | Where | Testbench | Status |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Every figure below comes from the schematic (no layout is extracted yet) and is 
 | phase_margin | at least 50 deg | 71.3 deg | ff_hot, 5.5 V | loop | met |
 | psrr (stretch) | at least 35 dB | 7.79 dB | ss_cold | psrr | unmet |
 | vref_untrimmed | 1.1616 to 1.2584 V | 1.185 to 1.226 V | ff_hot and ss_cold, 3 sigma | trim | met |
-| trim_step_min | at least 0.17 % | 0.206 % | ff_hot, 3 sigma | trim | met |
+| trim_step_min | at least 0.17 % | 0.207 % | ff_hot, 3 sigma | trim | met |
 | trim_step_max | at most 0.30 % | 0.274 % | tt, 3 sigma | trim | met |
 | trim_range_up | at least 5 % | 7.30 % | ss_cold, 3 sigma | trim | met |
 | trim_range_down | at least 5 % | 7.60 % | ss_cold, 3 sigma | trim | met |
@@ -86,18 +86,18 @@ At 3.3 V and 27 C the typical part draws 21.6 uA, the loop crosses over near 0.2
 
 ### CI time
 
-Measured by `/usr/bin/time -v bash .ci/run` on a clean clone of revision bc95dd4 with an empty HOME, on this 8-core machine with nothing else running: 19 min 52 s of wall time and 131.6 CPU minutes (user plus system) against the 150-minute budget. A testbench's CPU minutes below are the sum of its runs' durations, each run one single-threaded ngspice on one core; they add up to 136.6, a little over the measured total because a duration also counts the time a run waits for a core. CPU time of the same runs has differed by up to a third between runs on this machine.
+Measured by `/usr/bin/time -v bash .ci/run` on a clean clone of revision 0ed0059 with an empty HOME, on this 8-core machine with nothing else running: 20 min 53 s of wall time and 134.1 CPU minutes (user plus system) against the 150-minute budget. The same measurement gave 131.6 CPU minutes (19 min 52 s) on revision bc95dd4 and 142.8 (22 min 48 s) on revision 59c1645, which differ from 0ed0059 only by device bypass in the trim testbench and by documents. A testbench's CPU minutes below are the sum of its runs' durations, each run one single-threaded ngspice on one core; they add up to 143.5, a little over the measured total because a duration also counts the time a run waits for a core.
 
 | Testbench | Runs | CPU minutes |
 |---|---|---|
-| trim | 90 | 56.9 |
-| por | 90 | 30.0 |
-| powerup | 13 | 15.0 |
-| brownout | 3 | 11.9 |
-| trimmed | 3 | 8.6 |
+| trim | 90 | 61.0 |
+| por | 90 | 28.6 |
+| powerup | 13 | 16.9 |
+| brownout | 3 | 12.6 |
+| trimmed | 3 | 9.5 |
 | loop | 9 | 7.6 |
-| line, psrr, startup, offset | 15 | 5.5 |
-| faults (startup_zero_state with the planted diode) | 6 | 1.3 |
+| line, psrr, startup, offset | 15 | 5.7 |
+| faults (startup_zero_state with the planted diode) | 6 | 1.5 |
 
 ## Getting started
 

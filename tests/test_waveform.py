@@ -88,7 +88,6 @@ def test_reset_during_the_sweep_fails(tmp_path):
         code_sweep(path, VDDL, VDD)
 
 
-
 def test_codes_at_a_few_instants(tmp_path):
     path = tmp_path / "codes_wave.txt"
     counting_wave(path, [0, 16, -16], lambda code: 1.2 + 0.003 * code)

@@ -435,7 +435,8 @@ Reset cleared by slow trim edges
 In trials of the trim testbench on the whole top level at tt, with the code
 bits driven through 1 kohm with 0.2 us edges instead of 20 ns, RSTB fell
 0.1 us into some edges, where the bits stood near the middle of the logic
-supply (at 240 and 320 us of one run, at b3 edges). The likely path is the
+supply (at 240 and 320 us of one run, both edges of bit 2, whose shifter
+also drives SEL2; other trials fell at 280 and 340 us). The likely path is the
 level-shifted SEL lines, which select the reset comparator's reference tap
 and can glitch while a shifter's input sits mid-rail, but no node of that
 run was saved and the cause is not confirmed. The loader's outputs switch in

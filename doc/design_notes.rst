@@ -440,7 +440,8 @@ also drives SEL2; other trials fell at 280 and 340 us). The likely path is the
 level-shifted SEL lines, which select the reset comparator's reference tap
 and can glitch while a shifter's input sits mid-rail, but no node of that
 run was saved and the cause is not confirmed. The loader's outputs switch in
-nanoseconds, and no run with 20 ns edges (the trim, brownout and powerup
-testbenches at every corner) showed it. Nothing is changed in the circuit
+nanoseconds, and no run with fast edges showed it: the earlier whole-top
+trim testbench (20 ns) and the brownout and powerup testbenches (the loader
+itself) at every corner. Nothing is changed in the circuit
 for it; the trim testbench now drives RELEASE itself, so it no longer
 covers this path.

@@ -1,5 +1,6 @@
 IVERILOG      ?= iverilog
 PYTHON        ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 BUILD         := build/logic
 
 LOADER_RTL    := rtl/trim_loader.sv
@@ -7,9 +8,9 @@ CORNERS       ?= tt,ss_cold,ff_hot
 JOBS          ?= 2
 COSIM_SOURCES := benches/logic/loader_cosim.sv benches/logic/nvm_model.sv $(LOADER_RTL)
 
-.PHONY: all logic test powerup trimmed-full trimmed-mismatch crossed signoff clean
+.PHONY: all logic layout extracted picture test powerup trimmed-full trimmed-mismatch crossed signoff clean
 
-all: logic
+all: logic extracted
 
 logic: $(BUILD)/loader_cosim.vvp
 
@@ -19,6 +20,22 @@ $(BUILD)/loader_cosim.vvp: $(COSIM_SOURCES) | $(BUILD)
 
 $(BUILD):
 	mkdir -p $@
+
+# the drawn core, then Magic's extraction with series stripes and parallel fingers joined
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	$(KLAYOUT_PYTHON) layout/core.py $@
+
+extracted: build/layout/core.spice
+
+# the committed picture of the drawn core
+picture: build/layout/core.gds
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/core.gds doc/core_layout.png
+
+build/layout/core.spice: build/layout/core.gds nitstay/merge.py cells/core.spice cells/bgr_core.spice cells/bgr_amp.spice cells/startup.spice
+	signoff extract signoff/core.toml core -D joined=
+	$(PYTHON) -m nitstay.merge build/extracted/core.spice $@
 
 test: logic
 	$(PYTHON) -m pytest -q tests
@@ -46,7 +63,8 @@ crossed: logic | $(BUILD)
 			--out build/signoff/crossed_$$corner || status=1; \
 	done > build/crossed.txt; cat build/crossed.txt; exit $$status
 
-signoff: logic
+signoff: logic extracted
+	signoff run signoff/core.toml
 	signoff run signoff/nitstay.toml
 
 clean:

@@ -1,5 +1,7 @@
 error amplifier loop gain, tian's method, loop broken between the amplifier output and its loads
 * the top level wired out by hand so that the probe can sit between core's vref and vcore
+.include cells/por.spice
+.include cells/trim.spice
 Xcore vdd 0 vamp vref vpb ina inb emit reg core
 Xpor vdd 0 vddl vref vpb reg rstb sel2 sel3 sel4 sel5 release por
 Xtrim vdd 0 vddl t0 t1 t2 t3 t4 t5 inb emit sel2 sel3 sel4 sel5 release trim

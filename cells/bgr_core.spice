@@ -42,10 +42,4 @@ XQD13 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD14 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD15 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD16 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
-
-* wire loads, dropped when drawn
-Cwire_vref VREF VSS 10f
-Cwire_ina INA VSS 5f
-Cwire_inb INB VSS 5f
-Cwire_emit EMIT VSS 8f
 .ends bgr_core

@@ -65,10 +65,4 @@ XMA4P regn wb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.
 XMA5P regn alive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA3N REG regn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA3P REG regn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-
-* wire loads, dropped when drawn
-Cwire_vref VREF VSS 20f
-Cwire_vpb VPB VSS 15f
-Cwire_reg REG VSS 5f
-Cwire_alive alive VSS 2f
 .ends core

@@ -23,8 +23,4 @@ XMNEN sn0 FORMED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd
 * bypass: pulls vpb to a native diode above ground
 XMN1 nx NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 ; long for low leakage, ff hot
 XMN2 VPB VPB nx VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; native, vpb floor near 0.15 v
-
-* wire loads, dropped when drawn
-Cwire_ng NG VSS 3f
-Cwire_n1 THIRD VSS 2f
 .ends startup

@@ -35,7 +35,7 @@ picture: build/layout/core.gds
 
 build/layout/core.spice: build/layout/core.gds nitstay/merge.py cells/core.spice cells/bgr_core.spice cells/bgr_amp.spice cells/startup.spice
 	signoff extract signoff/core.toml core -D joined=
-	$(PYTHON) -m nitstay.merge build/extracted/core.spice $@
+	$(PYTHON) -m nitstay.merge build/extracted/core.spice cells/core.spice core $@
 
 test: logic
 	$(PYTHON) -m pytest -q tests

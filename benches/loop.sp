@@ -21,9 +21,10 @@ Iprobe 0 vamp dc 0 ac 0
 .control
 * the operating point comes from a transient, because newton and gmin stepping can settle on a
 * false solution of the resistor model. The ac figures follow the transient's step (a 200 ns step moved the
-* phase margin by 1.2 degrees), so the step stays at 10 ns. A 15 us transient left the margin 0.4 degrees
-* off at ss_cold, so this one runs 30 us.
-optran 0 0 0 10n 30u 0
+* phase margin by 1.2 degrees), so the step stays at 10 ns. The transient runs twice, once for each
+* injection, so it is held to 20 us: at ss_cold and 1.8 V that gives a margin 0.3 degrees under a 30 us
+* transient's, for a third less time.
+optran 0 0 0 10n 20u 0
 * each analysis repeats the transient, so the operating point is kept from the first ac (plot op1)
 option keepopinfo
 

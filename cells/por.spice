@@ -25,8 +25,8 @@ XRRM2 tap_m2 tap_m1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=13.81 ; 0.25520
 XRRM1 tap_m1 tap_0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.09 ; 0.25000, the 00h tap
 XRRP0 tap_0 tap_1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=11.96 ; 0.24559
 XRRP1 tap_1 tap_2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.30 ; 0.24105
-XRRP2 tap_2 tap_4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8.02 ; 0.23810 at tap_4, VREF x 1.050 for codes 28 to 31
-XRRP4 tap_4 tap_3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.84 ; 0.23668
+XRRP2 tap_2 tap_4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.71 ; 0.23858 at tap_4, VREF x 1.048 for codes 28 to 31
+XRRP4 tap_4 tap_3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.15 ; 0.23668
 XRRB tap_3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=641.87
 
 * tap select

@@ -445,3 +445,83 @@ trim testbench (20 ns) and the brownout and powerup testbenches (the loader
 itself) at every corner. Nothing is changed in the circuit
 for it; the trim testbench now drives RELEASE itself, so it no longer
 covers this path.
+
+Kit PNP cells that do not abut
+------------------------------
+
+Placed edge to edge at their 6.7 um size, the W3p40L3p40 cells of the array
+failed DRC: the collector taps of neighbours stood 0.26 um apart against
+0.27 um (difftap.3), and their p implants failed psdm.1. The array is now
+at 7.08 um pitch, with a 0.38 um gap that clears both rules without extra
+implant shapes.
+
+Implants of a stripe row
+------------------------
+
+Resistor stripes at a 0.38 um gap share one urpm region, but each stripe's
+own psdm and npc left slots of 0.16 and 0.19 um that failed psdm.1 and
+npc.2. Rows of stripes now get psdm and npc drawn once over the whole row.
+
+Gate contact bar at the ends
+----------------------------
+
+For gate lengths of 1, 2 and 20 um the li bar over the gate contacts ended
+0.075 um past the outer contacts, against 0.08 um (li.5). The bar now runs
+0.1 um past the outer gate edges.
+
+Latch-up distance in long devices
+---------------------------------
+
+The L = 20 um divider PMOS of the start-up, and the input pair drawn as one
+diffusion of four halves, left diffusion more than 15 um from a tap of the
+other kind (LU.2, LU.3). The divider devices have a second tap column of
+their own body at the far end, and the input pair is drawn as A B, tap,
+B A.
+
+Extracted netlist too slow
+--------------------------
+
+Magic's netlist of the core lists every resistor stripe and transistor
+finger as its own instance: 274 devices against 116 in the schematic. With
+only the 32 units of the bandgap core's resistors split, one trim testbench
+run at tt took 59 s against 34 s, which the CI budget cannot carry.
+``make extracted`` now joins series stripes of one width into one instance
+of the summed body length, with each joint's two heads added as length from
+the kit model (0.066 um at 2.85 um width), and parallel fingers of one size
+into one instance with ``m``, as the schematic lists them. The joined
+netlist matches the schematic and keeps 1411 of Magic's 1469 fF; what is
+left out is capacitance between the inner joints of one resistor and its
+own ends.
+
+Device names of the extracted core
+----------------------------------
+
+The first sign-off on the extracted core could not run the start-up offset
+testbench, which shifts the threshold of the amplifier's input device
+``xcore.xamp.xm1``, nor the powerup testbench, which reads the current of the
+start-up's bypass device ``xstart.xmn1``: Magic numbers its devices. The
+joined netlist now gives every device the hierarchical name of its schematic
+twin, found by its kind and its nets, so that both views answer to the same
+names.
+
+False solution in the trim search
+---------------------------------
+
+On the extracted core at tt, the trim search of the powerup and trimmed
+testbenches jumped from VREF = 1.205 V to 4.3 V, above the 3.3 V supply, at
+28 us, and RSTB never rose. The schematic's search had not met it. Rerun on
+the same netlist, the search was clean with gear integration or with a
+0.2 us step limit, so the jump is a false solution of the resistor model on
+a 1 us trapezoidal step, the trap already met in the reset and trim
+testbenches. The search decks now use gear, with device bypass to win back
+part of the time.
+
+Brown-out hysteresis with code 1FH
+----------------------------------
+
+With the core extracted, the brown-out testbench at ss_cold gave 120.5 mV of
+hysteresis with code 1FH loaded, against at most 120 mV (119.0 mV on the
+schematic). At -40 C a code moves VREF less than the comparator's end tap
+assumes, so code 1FH leaves the falling threshold low. The tap for codes 28
+to 31 now sits at 0.23858 of VREF instead of 0.23810, which raises that
+falling threshold by about 3 mV: the same testbench gives 117.3 mV.

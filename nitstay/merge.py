@@ -4,10 +4,12 @@ Every kit device is a subcircuit whose cost is paid at each time step, as in the
 one instance per resistor and m for parallel transistors. One resistor instance of the summed length has
 the body mismatch of its series stripes; the joint heads are kept as extra length, from the kit model's
 head and body resistance at its nominal temperature. Fingers of one size on the same nets become one
-instance with m, their junction areas averaged.
+instance with m, their junction areas averaged. Each device then takes the hierarchical name of its
+schematic twin (xamp.xm1), so that testbenches probe and alter it by the same name in either view.
 """
 import re
 import sys
+from pathlib import Path
 
 RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po_(\d)p(\d\d)$")
 LENGTH = re.compile(r"^l=([0-9.eE+-]+)$")
@@ -22,8 +24,8 @@ def joint_length(width):
     return 2 * head / per_um - 0.0592
 
 
-def read(lines):
-    """Subcircuit header, elements and ends line, with continuations joined."""
+def read_lines(lines):
+    """Lines with continuations joined."""
     joined = []
     for line in lines:
         line = line.rstrip("\n")
@@ -33,6 +35,12 @@ def read(lines):
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line)
+    return joined
+
+
+def read(lines):
+    """Subcircuit header, elements and ends line, with continuations joined."""
+    joined = read_lines(lines)
     header = [i for i, line in enumerate(joined) if line.lower().startswith(".subckt")]
     ends = [i for i, line in enumerate(joined) if line.lower().startswith(".ends")]
     if len(header) != 1 or len(ends) != 1 or ends[0] < header[0]:
@@ -156,12 +164,87 @@ def fingers(elements):
     return output
 
 
+def subcircuits(path, found=None):
+    """Subcircuit definitions of a SPICE file and the files it includes, by lower-case name."""
+    found = {} if found is None else found
+    current = None
+    for line in read_lines(Path(path).read_text().splitlines()):
+        fields = line.split(";")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".include":
+            subcircuits(Path(path).parent / fields[1].strip("'\""), found)
+        elif keyword == ".subckt":
+            current = found[fields[1].lower()] = {"ports": [p.lower() for p in fields[2:]], "elements": []}
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            current["elements"].append(fields)
+    return found
+
+
+def leaves(definitions, cell):
+    """Kit devices of a cell, flattened: (path, model, nets, parameters), nets named as Magic names them."""
+    result = []
+
+    def walk(name, prefix, mapping):
+        for fields in definitions[name]["elements"]:
+            instance = fields[0].lower()
+            if instance[0] != "x":
+                raise ValueError(f"unexpected element in the schematic: {' '.join(fields)}")
+            split = next(i for i, f in enumerate(fields) if "=" in f) if any("=" in f for f in fields) else len(fields)
+            model = fields[split - 1].lower()
+            nets = [mapping.get(n.lower(), prefix.replace(".", "_") + n.lower()) for n in fields[1:split - 1]]
+            parameters = dict(f.lower().split("=", 1) for f in fields[split:])
+            if model in definitions:
+                inner = dict(zip(definitions[model]["ports"], nets))
+                walk(model, prefix + instance + ".", inner)
+            else:
+                result.append((prefix + instance, model, nets, parameters))
+
+    ports = definitions[cell]["ports"]
+    walk(cell, "", dict(zip(ports, ports)))
+    return result
+
+
+def device_key(model, nets, width=None):
+    """What identifies a device by its connections, the same for schematic and extraction."""
+    match = RESISTOR.match(model)
+    if match:
+        return ("res_xhigh_po", f"{int(match.group(1)) + int(match.group(2)) / 100:g}", frozenset(nets[:2]))
+    if model == "sky130_fd_pr__res_xhigh_po":
+        return ("res_xhigh_po", f"{float(width):g}", frozenset(nets[:2]))
+    if MOS.match(model):
+        return (model, nets[1], nets[3], frozenset((nets[0], nets[2])))
+    return (model, tuple(nets))
+
+
+def rename(lines, schematic, cell):
+    """Gives each extracted device the name of its schematic twin where one is found."""
+    names = {}
+    for path, model, nets, parameters in leaves(subcircuits(schematic), cell):
+        names.setdefault(device_key(model, nets, parameters.get("w")), []).append(path)
+    output = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Xx" and not line.startswith("*"):
+            split = next((i for i, f in enumerate(fields) if "=" in f), len(fields))
+            nets = [n.lower() for n in fields[1:split - 1]]
+            key = device_key(fields[split - 1].lower(), nets)
+            if names.get(key):
+                fields[0] = names[key].pop(0)
+                line = " ".join(fields)
+        output.append(line)
+    return output
+
+
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m nitstay.merge EXTRACTED OUTPUT")
+    if len(sys.argv) != 5:
+        sys.exit("usage: python3 -m nitstay.merge EXTRACTED SCHEMATIC CELL OUTPUT")
     with open(sys.argv[1]) as source:
-        lines = merge(source.readlines())
-    with open(sys.argv[2], "w") as target:
+        lines = rename(merge(source.readlines()), sys.argv[2], sys.argv[3])
+    with open(sys.argv[4], "w") as target:
         target.write("\n".join(lines) + "\n")
 
 

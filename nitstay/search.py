@@ -98,7 +98,10 @@ def codes_deck(codes, vddl):
     return f"""trim search at {TRIM_TEMP} C and {TRIM_VDD} V, codes {' '.join(map(str, codes))}
 {preamble()}
 .temp {TRIM_TEMP}
-.options reltol=1e-4 vntol=1e-7
+* gear, because trapezoidal steps of 1 us landed the extracted core on a false solution of the
+* resistor model at tt (VREF 4.3 V, above the supply); device bypass takes a sixth off the time and
+* moved no code's VREF by more than 0.03 mV at tt
+.options reltol=1e-4 vntol=1e-7 method=gear bypass=1
 Xtop vdd 0 vddl vref rstb t0 t1 t2 t3 t4 t5 nitstay
 Rload vref 0 1Meg
 Cload vref 0 2p

@@ -1,6 +1,6 @@
 import pytest
 
-from nitstay.merge import joint_length, merge
+from nitstay.merge import joint_length, merge, rename
 
 HEADER = [".subckt core VSS A B C\n"]
 ENDS = [".ends core\n"]
@@ -98,3 +98,33 @@ def test_fingers_become_one_instance_with_m():
 def test_a_transistor_without_size_fails():
     with pytest.raises(ValueError):
         merge(lines("X1 VSS A B VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 w=2"))
+
+
+def test_devices_take_their_schematic_names(tmp_path):
+    (tmp_path / "inner.spice").write_text(
+        ".subckt inner A B VSS\n"
+        "XM1 A B mid VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=2 ; a comment\n"
+        "XR1 mid VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=30\n"
+        ".ends inner\n")
+    (tmp_path / "cell.spice").write_text(
+        ".include inner.spice\n"
+        ".subckt cell A B VSS\n"
+        "XI A B VSS inner\n"
+        "XQ1 VSS VSS A sky130_fd_pr__pnp_05v5_W3p40L3p40\n"
+        ".ends cell\n")
+    extracted = [
+        ".subckt cell A B VSS",
+        "X7 xi_mid B A VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=2",
+        "X3 VSS xi_mid VSS sky130_fd_pr__res_xhigh_po_2p85 l=30.0659",
+        "X9 VSS VSS A sky130_fd_pr__pnp_05v5_W3p40L3p40",
+        "X12 VSS VSS B sky130_fd_pr__pnp_05v5_W3p40L3p40",
+        ".ends cell",
+    ]
+    names = [line.split()[0] for line in rename(extracted, tmp_path / "cell.spice", "cell")[1:-1]]
+    assert names == ["xi.xm1", "xi.xr1", "xq1", "X12"]
+
+
+def test_schematic_without_the_cell_fails(tmp_path):
+    (tmp_path / "cell.spice").write_text(".subckt other A\n.ends other\n")
+    with pytest.raises(KeyError):
+        rename([".subckt cell A", ".ends cell"], tmp_path / "cell.spice", "cell")

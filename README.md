@@ -2,7 +2,7 @@
 
 nitstay is a 1.21 V bandgap reference IP on SKY130 for microcontrollers that run directly from a 1.8 to 5.5 V supply over -40 to 125 C. A Kuijk core of substrate PNPs at 1:8 is regulated by a two-stage Miller amplifier whose PMOS output drives VREF. A wide-range start-up forms the core from 1.55 V, a power-on-reset comparator holds RSTB low until the supply and the core are up, and a 6-bit trim ladder across the core's PTAT resistor takes a two's complement code that a small SystemVerilog loader copies from the non-volatile memory after reset. The main figure is VREF within 2 % of 1.21 V after one trim at 27 C and 3.3 V.
 
-Every block is transistors, simulated as schematics with estimated wire loads. The core is not drawn yet.
+Every block is transistors. The core cell (amplifier, start-up, bandgap core and regulation detector) is drawn and simulated as extracted; the reset and trim blocks are simulated as schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -45,6 +45,24 @@ The comparator only gates the release before the first rise, so slow ramps see t
 ## Trim
 
 The ladder puts six switched branches of one 201 kohm unit (weights 1 to 32, TRIM5 inverted so that code 00H is mid-range) in parallel with the core's R1, and so trims the PTAT term. Each switch is a native NMOS at the EMIT end, 1 um long with 2 um of width per unit of weight, and each has a dummy of its own size on EMIT whose gate moves in antiphase from a matched slow buffer, so that a loaded code moves VREF without a charge kick: a step from code 10H to 30H in one tt mismatch sample peaks at 1.257 V and dips to 1.154 V on its way from 1.250 V to about 1.158 V (schematic, a one-off run of that step). The level shifters take TRIM[5:0] from VDDL to VDD only while RELEASE is high.
+
+## Layout
+
+`layout/core.py` draws the core cell with klayout.db, and `make layout` writes it to `build/layout/core.gds`. Its three blocks stand side by side under one channel of met2 tracks that carries the cell's ports: the bandgap core on the left, the amplifier in the middle and the start-up with the regulation detector on the right. Inside each block the devices stand in rows with a channel of met2 tracks above each row, met1 stubs down to the terminals and met3 lanes between channels. The wiring is explicit, with no router.
+
+| Block | Arrangement | Reason |
+|---|---|---|
+| bgr_core, PNPs | 5 by 5 array of the kit's W3p40L3p40 cells at 7.08 um pitch: Q1 in the centre, the eight Q2 units around it, 16 dummies in the outer ring with every terminal on VSS | Q1 and Q2 share one centroid, and every active unit sees the same neighbours. The kit's cells do not abut: at 6.7 um their collector taps stand 0.26 um apart against 0.27 um. |
+| bgr_core, resistors | one row of 34 stripes, 2.85 by 15 um at 3.23 um pitch: a dummy, RA and RB alternating, the two R1 units, RB and RA alternating, a dummy | Interdigitated against gradients, with identical heads and contacts on every stripe so that the head resistance cancels in the ratios. The centroids of RA and RB fall 0.57 pitch either side of the centre, that of R1 on it. |
+| bgr_amp, input pair | each device as two W = 20 um halves in one row, A B, tap, B A | Common centroid. One diffusion of four halves would leave n diffusion more than 15 um from a p tap. |
+| bgr_amp, folded cascode | tops and their cascodes A B B A; the loads and the replica as a 2 by 3 common centroid facing across a channel; degeneration resistors interleaved about one centre | Matched currents into the fold and the output stack. |
+| detector | each 1:2 native pair as the unit between the halves of the doubled device | A gradient along the row moves both sides alike. |
+
+Magic extracts the layout with capacitance only, and `make extracted` joins the series resistor stripes and the parallel transistor fingers of its netlist into one instance each (`nitstay/merge.py`), as the schematic lists them, because every kit device costs time at each step of a transient: with the 32 resistor units of the bandgap core as separate instances, a trim testbench run took 59 s against 34 s. The joined netlist, `build/layout/core.spice`, is what every testbench simulates in place of the core's schematic (`signoff/nitstay.toml`), and what `signoff/core.toml` holds to the drawn core's own row. A planted fault (`tests/cases/fault_layout_r1_joint.patch`) cuts the bridge between the two R1 stripes, and LVS must refuse it.
+
+![The drawn core](doc/core_layout.png)
+
+The picture is made by `make picture` (`layout/picture.py`) from the built layout, with wells, diffusion, poly, resistors, the metals and the MIM layer shown.
 
 ## Results
 
@@ -117,10 +135,12 @@ python3 -m pip install pytest && make test
 | ngspice 45 with XSPICE and d_cosim | every testbench |
 | Icarus Verilog 13 | the loader, in its tests and inside ngspice |
 | Python 3 with pytest | trim search, threshold extraction, command testbenches, tests |
-| SKY130 (sky130A) under `$PDK_ROOT` | device models |
+| SKY130 (sky130A) under `$PDK_ROOT` | device models, the PNP cell, DRC decks |
+| KLayout's Python module, as `$PYTHON_EXE` | drawing the core and its picture |
+| Magic and netgen | extraction and LVS, run by signoff |
 | signoff | the project's sign-off; required |
 
-signoff judges the project against the locked limits in `signoff/nitstay.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN` at best.
+signoff judges the project against the locked limits in `signoff/nitstay.limits.toml` (the whole circuit, kind models) and `signoff/core.limits.toml` (the drawn core alone, kind analog). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN` at best.
 
 ## Documents
 

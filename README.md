@@ -60,6 +60,12 @@ The ladder puts six switched branches of one 201 kohm unit (weights 1 to 32, TRI
 
 Magic extracts the layout with capacitance only, and `make extracted` joins the series resistor stripes and the parallel transistor fingers of its netlist into one instance each (`nitstay/merge.py`), as the schematic lists them, because every kit device costs time at each step of a transient: with the 32 resistor units of the bandgap core as separate instances, a trim testbench run took 59 s against 34 s. The joined netlist, `build/layout/core.spice`, is what every testbench simulates in place of the core's schematic (`signoff/nitstay.toml`), and what `signoff/core.toml` holds to the drawn core's own row. A planted fault (`tests/cases/fault_layout_r1_joint.patch`) cuts the bridge between the two R1 stripes, and LVS must refuse it.
 
+| Figure | Value |
+|---|---|
+| Core area (bounding box, `core.area_um2`) | 38698 um2 (269.5 by 143.6 um) |
+| Wiring capacitance of the joined netlist (`core.wiring_fF`) | 1411 fF, of 1469 fF in Magic's netlist |
+| Devices after joining | 116, as in the schematic |
+
 ![The drawn core](doc/core_layout.png)
 
 The picture is made by `make picture` (`layout/picture.py`) from the built layout, with wells, diffusion, poly, resistors, the metals and the MIM layer shown.

@@ -64,6 +64,22 @@ Magic extracts the layout with capacitance only, and `make extracted` joins the 
 
 The picture is made by `make picture` (`layout/picture.py`) from the built layout, with wells, diffusion, poly, resistors, the metals and the MIM layer shown.
 
+## Trim loader flow
+
+`flow/config.mk` takes the loader (`rtl/trim_loader.sv`, read by Yosys's slang frontend) through the stock OpenROAD flow scripts on sky130hd, into a die of 50 by 50 um with a core of 39.6 by 38.1 um. The flow repairs and reports timing at two corners in one session, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a hold margin of 0.1 ns, and `flow/constraint.sdc` derates every cell and net delay by 5 % early and late at both. The ports are constrained for their neighbours, with inputs driven by a sky130_fd_sc_hd__buf_2 and 20 fF on each output:
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | 1 MHz, 1 ns setup and 0.1 ns hold uncertainty | |
+| nvm_read | output delay 900 ns max, 0 min | the strobe reaches the memory within 100 ns of the clock edge |
+| nvm_data[5:0] | input delay 600 ns max, 0 min | the memory answers 500 ns after the strobe, and the code is latched on the next edge |
+| trim[5:0] | output delay 500 ns max, 0 min | the level shifters take the code without a clock, and half a period is left for the wiring |
+| rst_n | at most 1000 ns to any register, no removal check | asynchronous to clk, and every register but the synchroniser stays idle until the synchroniser's second stage rises |
+
+The flow testbench (`python3 -m nitstay.flow`) runs the flow and its KLayout DRC in a folder of its own under the run's, then reads the final reports. It counts the markers of the KLayout DRC, the detailed router's violations and the antenna checker's violated nets, and checks the last two against the counts in the route log, because a clean run leaves those reports empty. The worst slack at each corner comes from `flow/corner_slack.tcl`, which the flow runs in its final timing session on the extracted parasitics, and a final SDC without the 5 % derates fails the testbench.
+
+In one run of `signoff sim signoff/nitstay.toml flow --corner tt` on revision 8981e38 (routed layout, OpenRCX parasitics), the loader has 57 standard cells (14 flip-flops, 20 logic gates, 3 clock buffers and 20 buffers that the flow put at the ports and for hold) besides 16 taps and 120 fillers. It has no DRC, routing or antenna violation. The worst setup slack is 96.88 ns at the slow corner, on the memory strobe's 100 ns budget, and the worst hold slack 0.11 ns at the fast corner, between the synchroniser's stages. The run took 2 min 59 s of wall time and 3.0 CPU minutes on the shared 8-core machine.
+
 ## Results
 
 Every figure below comes from the schematic (no layout is extracted yet) and is the worst over the corners tt, ss_cold and ff_hot, from one run of `.ci/run` on a clean clone of revision 0ed0059 (later revisions change only documents). Mismatch rows are judged over 30 fixed-seed samples, and their figure is the worse of mean minus and mean plus 3 sigma. Rows marked own are the project's, in `signoff/nitstay.toml`; the others are locked in `signoff/nitstay.limits.toml`. The stretch rows gate nothing.
@@ -98,7 +114,7 @@ Every figure below comes from the schematic (no layout is extracted yet) and is 
 | supply_order_reset (own) | at most 0.2 V | 0.053 V | ss_cold | brownout | met |
 | model_agreement | at most 4 mV | | | model | not built |
 | logic_bench, logic_reset | 0 | | | logic | not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | flow | not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 96.88 ns, 0.11 ns | slow (setup), fast (hold) | flow | met in one flow run on revision 8981e38 (Trim loader flow) |
 
 At 3.3 V and 27 C the typical part draws 21.6 uA, the loop crosses over near 0.25 MHz, and the loaded code is 5 at every corner (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.55 mV at mean plus 3 sigma against 24.2 mV (`make trimmed-mismatch` on revision 72eb338, schematic; recorded in `doc/error_budget.rst`). Rows not met yet, and everything not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -138,6 +154,7 @@ python3 -m pip install pytest && make test
 | SKY130 (sky130A) under `$PDK_ROOT` | device models, the PNP cell, DRC decks |
 | KLayout's Python module, as `$PYTHON_EXE` | drawing the core and its picture |
 | Magic and netgen | extraction and LVS, run by signoff |
+| OpenROAD flow scripts at `$FLOW_HOME`, with Yosys, OpenROAD and KLayout | the loader from RTL to a routed layout, its DRC and timing |
 | signoff | the project's sign-off; required |
 
 signoff judges the project against the locked limits in `signoff/nitstay.limits.toml` (the whole circuit, kind models) and `signoff/core.limits.toml` (the drawn core alone, kind analog). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN` at best.

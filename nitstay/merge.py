@@ -4,8 +4,9 @@ Every kit device is a subcircuit whose cost is paid at each time step, as in the
 one instance per resistor and m for parallel transistors. One resistor instance of the summed length has
 the body mismatch of its series stripes; the joint heads are kept as extra length, from the kit model's
 head and body resistance at its nominal temperature. Fingers of one size on the same nets become one
-instance with m, their junction areas averaged. Each device then takes the hierarchical name of its
-schematic twin (xamp.xm1), so that testbenches probe and alter it by the same name in either view.
+instance with m, their junction areas averaged. Couplings under 1 fF are moved to ground. Each device
+then takes the hierarchical name of its schematic twin (xamp.xm1), so that testbenches probe and alter
+it by the same name in either view.
 """
 import re
 import sys
@@ -14,6 +15,8 @@ from pathlib import Path
 RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po_(\d)p(\d\d)$")
 LENGTH = re.compile(r"^l=([0-9.eE+-]+)$")
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
+GROUND = "VSS"
+SMALL_COUPLING = 1e-15
 
 
 def joint_length(width):
@@ -123,7 +126,18 @@ def merge(lines):
         if a != b:
             key = tuple(sorted((a, b)))
             totals[key] = totals.get(key, 0.0) + float(value)
-    for i, ((a, b), value) in enumerate(sorted(totals.items())):
+
+    # couplings under 1 fF go to ground on both nets, which keeps each net's total and takes
+    # a twelfth off every transient, because each coupling fills the matrix
+    grounded = {}
+    for (a, b), value in totals.items():
+        if value < SMALL_COUPLING and GROUND not in (a, b):
+            for net in (a, b):
+                key = tuple(sorted((net, GROUND)))
+                grounded[key] = grounded.get(key, 0.0) + value
+        else:
+            grounded[(a, b)] = grounded.get((a, b), 0.0) + value
+    for i, ((a, b), value) in enumerate(sorted(grounded.items())):
         output.append(f"Cw{i} {a} {b} {value:.6g}")
     return output + after
 

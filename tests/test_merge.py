@@ -128,3 +128,10 @@ def test_schematic_without_the_cell_fails(tmp_path):
     (tmp_path / "cell.spice").write_text(".subckt other A\n.ends other\n")
     with pytest.raises(KeyError):
         rename([".subckt cell A", ".ends cell"], tmp_path / "cell.spice", "cell")
+
+
+def test_small_couplings_go_to_ground_on_both_nets():
+    output = merge(lines("C1 A B 4e-16", "C2 A C 3e-15", "C3 A VSS 1e-15"))
+    capacitors = {tuple(sorted(line.split()[1:3])): float(line.split()[3]) for line in output if line.startswith("C")}
+    assert capacitors == {("A", "C"): pytest.approx(3e-15), ("A", "VSS"): pytest.approx(1.4e-15),
+                          ("B", "VSS"): pytest.approx(4e-16)}

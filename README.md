@@ -58,12 +58,12 @@ The ladder puts six switched branches of one 201 kohm unit (weights 1 to 32, TRI
 | bgr_amp, folded cascode | tops and their cascodes A B B A; the loads and the replica as a 2 by 3 common centroid facing across a channel; degeneration resistors interleaved about one centre | Matched currents into the fold and the output stack. |
 | detector | each 1:2 native pair as the unit between the halves of the doubled device | A gradient along the row moves both sides alike. |
 
-Magic extracts the layout with capacitance only, and `make extracted` joins the series resistor stripes and the parallel transistor fingers of its netlist into one instance each (`nitstay/merge.py`), as the schematic lists them, because every kit device costs time at each step of a transient: with the 32 resistor units of the bandgap core as separate instances, a trim testbench run took 59 s against 34 s. The joined netlist, `build/layout/core.spice`, is what every testbench simulates in place of the core's schematic (`signoff/nitstay.toml`), and what `signoff/core.toml` holds to the drawn core's own row. A planted fault (`tests/cases/fault_layout_r1_joint.patch`) cuts the bridge between the two R1 stripes, and LVS must refuse it.
+Magic extracts the layout with capacitance only, and `make extracted` joins the series resistor stripes and the parallel transistor fingers of its netlist into one instance each (`nitstay/merge.py`), as the schematic lists them, because every kit device costs time at each step of a transient: with the 32 resistor units of the bandgap core as separate instances, a trim testbench run took 59 s against 34 s. Couplings under 1 fF are moved to ground on both of their nets, which keeps each net's total and took 8 % off a trim testbench run. The joined netlist, `build/layout/core.spice`, is what every testbench simulates in place of the core's schematic (`signoff/nitstay.toml`), and what `signoff/core.toml` holds to the drawn core's own row. A planted fault (`tests/cases/fault_layout_r1_joint.patch`) cuts the bridge between the two R1 stripes, and LVS must refuse it.
 
 | Figure | Value |
 |---|---|
 | Core area (bounding box, `core.area_um2`) | 38698 um2 (269.5 by 143.6 um) |
-| Wiring capacitance of the joined netlist (`core.wiring_fF`) | 1411 fF, of 1469 fF in Magic's netlist |
+| Wiring capacitance of the joined netlist (`core.wiring_fF`) | 1498 fF, against 1469 fF in Magic's netlist (a coupling moved to ground counts on both nets) |
 | Devices after joining | 116, as in the schematic |
 
 ![The drawn core](doc/core_layout.png)

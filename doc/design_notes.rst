@@ -491,7 +491,15 @@ the kit model (0.066 um at 2.85 um width), and parallel fingers of one size
 into one instance with ``m``, as the schematic lists them. The joined
 netlist matches the schematic and keeps 1411 of Magic's 1469 fF; what is
 left out is capacitance between the inner joints of one resistor and its
-own ends.
+own ends. Even so, a trim run cost about a fifth more than on the
+schematic, and the first whole sign-off on the extracted core took 142 CPU
+minutes with some testbenches failing early, against a budget of 150.
+Three changes won the time back without moving a figure: couplings under
+1 fF go to ground on both nets (8 % off a trim run), the whole-circuit decks
+of the powerup and brown-out testbenches use device bypass (8 % and 15 %,
+no figure moved by more than 0.02 mV), and the loop testbench's transient
+operating point runs 20 us instead of 30 us (a third off, the margin 0.3
+degrees lower at ss_cold).
 
 Device names of the extracted core
 ----------------------------------

@@ -494,8 +494,9 @@ left out is capacitance between the inner joints of one resistor and its
 own ends. Even so, a trim run cost about a fifth more than on the
 schematic, and the first whole sign-off on the extracted core took 142 CPU
 minutes with some testbenches failing early, against a budget of 150.
-Three changes won the time back without moving a figure: couplings under
-1 fF go to ground on both nets (8 % off a trim run), the whole-circuit decks
+Three changes won the time back: couplings under 1 fF go to ground on both
+nets (8 % off a trim run at tt, whose largest step moved from 0.2729 to
+0.2714 % of VREF), the whole-circuit decks
 of the powerup and brown-out testbenches use device bypass (8 % and 15 %,
 no figure moved by more than 0.02 mV), and the loop testbench's transient
 operating point runs 20 us instead of 30 us (a third off, the margin 0.3

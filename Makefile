@@ -8,7 +8,7 @@ CORNERS       ?= tt,ss_cold,ff_hot
 JOBS          ?= 2
 COSIM_SOURCES := benches/logic/loader_cosim.sv benches/logic/nvm_model.sv $(LOADER_RTL)
 
-.PHONY: all logic layout extracted picture test powerup trimmed-full trimmed-mismatch crossed signoff clean
+.PHONY: all logic layout extracted picture plots test powerup trimmed-full trimmed-mismatch crossed signoff clean
 
 all: logic extracted
 
@@ -29,9 +29,13 @@ build/layout/core.gds: layout/core.py
 
 extracted: build/layout/core.spice
 
-# the committed picture of the drawn core
+# the committed picture of the drawn core, and the datasheet's curves from the last sign-off run
 picture: build/layout/core.gds
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/core.gds doc/core_layout.png
+
+RUN ?= build/signoff/nitstay
+plots: picture
+	$(PYTHON) -m nitstay.plots $(RUN) doc/plots
 
 build/layout/core.spice: build/layout/core.gds nitstay/merge.py cells/core.spice cells/bgr_core.spice cells/bgr_amp.spice cells/startup.spice
 	signoff extract signoff/core.toml core -D joined=

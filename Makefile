@@ -8,7 +8,7 @@ CORNERS       ?= tt,ss_cold,ff_hot
 JOBS          ?= 2
 COSIM_SOURCES := benches/logic/loader_cosim.sv benches/logic/nvm_model.sv $(LOADER_RTL)
 
-.PHONY: all logic layout extracted picture test powerup trimmed-full trimmed-mismatch crossed signoff clean
+.PHONY: all logic layout extracted picture test powerup trimmed-full trimmed-mismatch crossed model-sweep signoff clean
 
 all: logic extracted
 
@@ -62,6 +62,10 @@ crossed: logic | $(BUILD)
 		signoff sim corners/crossed.toml line startup loop por trim --corner $$corner --samples 0 -j $(JOBS) \
 			--out build/signoff/crossed_$$corner || status=1; \
 	done > build/crossed.txt; cat build/crossed.txt; exit $$status
+
+# the real-number model alone with its typical-corner defaults: every code over supply and temperature
+model-sweep: | $(BUILD)
+	$(PYTHON) -m nitstay.model_sweep > build/model_sweep.txt; status=$$?; cat build/model_sweep.txt; exit $$status
 
 signoff: logic extracted
 	signoff run signoff/core.toml

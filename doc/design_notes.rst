@@ -525,3 +525,23 @@ schematic). At -40 C a code moves VREF less than the comparator's end tap
 assumes, so code 1FH leaves the falling threshold low. The tap for codes 28
 to 31 now sits at 0.23858 of VREF instead of 0.23810, which raises that
 falling threshold by about 3 mV: the same testbench gives 117.3 mV.
+
+The pair's n in the model
+-------------------------
+
+With the n of the 1:8 pair taken at the fit point alone, the model read up
+to 4.7 mV low at 125 C in the model testbench at tt. The core's INB - EMIT
+gave n = 1.0132 at 27 C and 1.0170 at 125 C, because Q1 nears its knee
+current, the more so as it warms and as the code raises its current. The PNP
+block now runs the pair at three currents at each temperature, and the
+model's n follows temperature and current: the same testbench gives 1.68 mV.
+
+Fast supply falls in the model testbench
+----------------------------------------
+
+The model testbench first stepped VDD from 5.5 to 1.8 V in 2 us. The core
+collapsed, VREF fell to 0.06 V and took about 12 us to form again (tt,
+extracted core, code 20H), so the sample read 0.75 V. Such a fall lies
+outside the specification's ramps. The testbench now visits the supplies in
+rising order.
+

@@ -64,6 +64,53 @@ Magic extracts the layout with capacitance only, and `make extracted` joins the 
 
 The picture is made by `make picture` (`layout/picture.py`) from the built layout, with wells, diffusion, poly, resistors, the metals and the MIM layer shown.
 
+## Real-number model
+
+`rtl/nitstay_model.sv` models the IP with real numbers, for records too long for the transistors. VREF follows the core's equation, with T in kelvin and x = T / 300.15 K:
+
+```
+VREF    = VEB + (RA / R1(code)) n VT ln 8 + line_gain (VDD - supply_reference)
+VEB     = vg0 (1 - x) + veb_27 x - (eta - 1) VT ln x + emission VT ln (I / I00)
+n       = ptat_n + ptat_n_tc1 (T - 300.15) + ptat_n_tc2 (T - 300.15)^2 + ptat_n_current (I / I00 - 1)
+R1(code) = R1 in parallel with the branches that the code turns on, the branch of weight w being 16 / w units
+```
+
+I / I00 is the branch current against that of code 00H at the same temperature. The pair's n rises with temperature and current as Q1 nears its knee current. res_xhigh_po loses its temperature coefficient in ngspice, so resistor_tc is 0 for agreement with the transistors. The kit's body value, -1.47e-3 per K, would raise the current by 17 % and VREF by 5.7 mV at 125 C, and lower VREF by 2.0 mV at -40 C (model, code 00H, 3.3 V), and the model carries it as a stated term.
+
+RSTB rises when the core has formed (form_us after VDD reaches 1.55 V), VDDL is above 0.8 V, the hold (hold_us) has run out since the last of a VDD rise faster than 30 mV/us, REG low and VDDL absent, and VDD is above VREF(00H) tap_0 / sense_rising. It falls when VDD drops below VREF(code) tap(code) / sense_falling, with the tap picked by (code + 4) >> 3, or when VDDL or the core is lost. The core sees code 00H until the release. The divider shares come from the resistor lengths in `cells/por.spice` by the kit's equations, which puts the thresholds at 1.672 V rising and 1.583 V falling for VREF at 1.2054 V. startup_us is the time from VDD crossing 1.8 V to the release, plus 19 periods of the 1 MHz clock: two for the loader's synchroniser, sixteen counted and up to one for the phase of the first edge.
+
+| Port | Type | Meaning |
+|---|---|---|
+| vdd | input real | supply, V |
+| vddl | input real | logic supply, V |
+| temp | input real | temperature, C |
+| trim | input logic [5:0] | code from the loader, two's complement |
+| vref | output real | V, 0 until the core has formed |
+| rstb | output logic | active-low reset in the 1.8 V domain, 1 when released |
+| startup_us | output real | start-up delay from VDD crossing 1.8 V to the code latched |
+
+The parameters are real module parameters whose defaults are the model testbench's fit at tt.
+
+### Model testbench
+
+The testbench `model` (`nitstay/model.py`) takes the model's parameters from block runs at each corner and compares the model with the transistors:
+
+1. A PNP block: Q1's unit and Q2's eight units at three PTAT currents (0.8, 1 and 1.25 times 3 uA at 27 C) at -40, 27 and 125 C, by operating points. It gives vg0, eta, emission and the pair's n against temperature and current.
+2. The core and the trim block wired as in the trim testbench, at the corner's supply and temperature, one code every 6 us after the release (gear, reltol 1e-4, steps of at most 0.25 us). Code 20H gives RA / R1 and code 00H the unit. INA at code 00H places the core's current against the block's, which gives veb_27 and RA. Code 00H at the supply farthest from the corner's gives the line term, and the rise of REG on the 10 us power-up ramp gives form_us.
+3. The same circuit at the other two of -40, 27 and 125 C, at two supplies.
+
+The model then runs under Icarus (`benches/model/points.sv`) at every point. Of these, 24 were not used by the fit: each branch alone (codes 30H, 28H, 24H, 22H and 21H), codes 3FH and 1FH, and codes 00H, 1FH and 20H at the other supplies and temperatures. vref_err_mv is the largest difference over them. The model takes the branch weights from the ladder's design and only the unit from code 00H, so a branch of the wrong weight shows as a difference: the planted fault `tests/cases/fault_trim_branch.patch`, the weight-8 branch with one of its two strings, reads 14.6 mV at tt. The testbench also prints each parameter and each branch weight as measured (weight_1 to weight_16, in 32nds of the weight-32 branch), and writes every point to comparison.txt in its run folder.
+
+| Corner | vref_err_mv | Worst point | CPU seconds |
+|---|---|---|---|
+| tt | 1.68 | 5.5 V, 125 C, code 1FH | 42 to 47 |
+| ss_cold | 1.58 | 5.5 V, 125 C, code 1FH | 44 to 46 |
+| ff_hot | 1.51 | 5.5 V, 125 C, code 1FH | 43 |
+
+The figures come from `signoff sim signoff/nitstay.toml model` at each corner on the revision that added the model (extracted core, schematic reset and trim), the CPU time as user plus system from `/usr/bin/time` over two runs at each of tt and ss_cold and one at ff_hot, two runs at a time. The worst point lies at the highest supply and temperature with code 1FH, where INB - INA grows with the code (0.11 mV at code 00H and 0.22 mV at code 1FH in the ff_hot fit run) and the line term, taken at code 00H, falls short.
+
+`make model-sweep` runs the model alone with its defaults over 1.8 to 5.5 V, -40 to 125 C and all 64 codes, and writes `build/model_sweep.txt`. One run on the revision that added the model picked code 5 as nearest the 1.219 V trim target at 27 C and 3.3 V, with a trimmed error of 0.875 % (10.59 mV) and 31.2 ppm/C of drift at 3.3 V. With the kit's resistor coefficient the same code gives 0.908 % and 21.9 ppm/C (model figures).
+
 ## Results
 
 Every figure below comes from the schematic (no layout is extracted yet) and is the worst over the corners tt, ss_cold and ff_hot, from one run of `.ci/run` on a clean clone of revision 0ed0059 (later revisions change only documents). Mismatch rows are judged over 30 fixed-seed samples, and their figure is the worse of mean minus and mean plus 3 sigma. Rows marked own are the project's, in `signoff/nitstay.toml`; the others are locked in `signoff/nitstay.limits.toml`. The stretch rows gate nothing.
@@ -96,11 +143,11 @@ Every figure below comes from the schematic (no layout is extracted yet) and is 
 | brownout_release (own) | at most 1 % | 0.178 % | ss_cold | brownout | met |
 | brownout_reload (own) | 0 | 0 | every corner | brownout | met |
 | supply_order_reset (own) | at most 0.2 V | 0.053 V | ss_cold | brownout | met |
-| model_agreement | at most 4 mV | | | model | not built |
+| model_agreement | at most 4 mV | 1.68 mV | tt, 5.5 V, 125 C, code 1FH | model | met |
 | logic_bench, logic_reset | 0 | | | logic | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | flow | not built |
 
-At 3.3 V and 27 C the typical part draws 21.6 uA, the loop crosses over near 0.25 MHz, and the loaded code is 5 at every corner (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.55 mV at mean plus 3 sigma against 24.2 mV (`make trimmed-mismatch` on revision 72eb338, schematic; recorded in `doc/error_budget.rst`). Rows not met yet, and everything not built yet, are listed in `signoff/pending` with their reasons.
+At 3.3 V and 27 C the typical part draws 21.6 uA, the loop crosses over near 0.25 MHz, and the loaded code is 5 at every corner (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.55 mV at mean plus 3 sigma against 24.2 mV (`make trimmed-mismatch` on revision 72eb338, schematic; recorded in `doc/error_budget.rst`). The model_agreement figure comes from the model testbench's own runs (Real-number model), not from the clean-clone run. Rows not met yet, and everything not built yet, are listed in `signoff/pending` with their reasons.
 
 ### CI time
 
@@ -116,6 +163,8 @@ Measured by `/usr/bin/time -v bash .ci/run` on a clean clone of revision 0ed0059
 | loop | 9 | 7.6 |
 | line, psrr, startup, offset | 15 | 5.7 |
 | faults (startup_zero_state with the planted diode) | 6 | 1.5 |
+
+The model testbench came later and is not in these totals: about 45 CPU seconds at each corner, and as much again for its planted fault, 4.5 CPU minutes in all.
 
 ## Getting started
 

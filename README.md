@@ -99,17 +99,17 @@ The testbench `model` (`nitstay/model.py`) takes the model's parameters from blo
 2. The core and the trim block wired as in the trim testbench, at the corner's supply and temperature, one code every 6 us after the release (gear, reltol 1e-4, steps of at most 0.25 us). Code 20H gives RA / R1 and code 00H the unit. INA at code 00H places the core's current against the block's, which gives veb_27 and RA. Code 00H at the supply farthest from the corner's gives the line term, and the rise of REG on the 10 us power-up ramp gives form_us.
 3. The same circuit at the other two of -40, 27 and 125 C, at two supplies.
 
-The model then runs under Icarus (`benches/model/points.sv`) at every point. Of these, 24 were not used by the fit: each branch alone (codes 30H, 28H, 24H, 22H and 21H), codes 3FH and 1FH, and codes 00H, 1FH and 20H at the other supplies and temperatures. vref_err_mv is the largest difference over them. The model takes the branch weights from the ladder's design and only the unit from code 00H, so a branch of the wrong weight shows as a difference: the planted fault `tests/cases/fault_trim_branch.patch`, the weight-8 branch with one of its two strings, reads 14.6 mV at tt. The testbench also prints each parameter and each branch weight as measured (weight_1 to weight_16, in 32nds of the weight-32 branch), and writes every point to comparison.txt in its run folder.
+The model then runs under Icarus (`benches/model/points.sv`) at every point. Of these, 24 were not used by the fit: each branch alone (codes 30H, 28H, 24H, 22H and 21H), codes 3FH and 1FH, and codes 00H, 1FH and 20H at the other supplies and temperatures. vref_err_mv is the largest difference over them. The model takes the branch weights from the ladder's design and only the unit from code 00H, so a branch of the wrong weight shows as a difference: the planted fault `tests/cases/fault_trim_branch.patch`, the weight-8 branch with one of its two strings, reads 14.6 mV at tt (weight_8 = 3.99). The testbench also prints each parameter and each branch weight as measured (weight_1 to weight_16, in 32nds of the weight-32 branch), and writes every point to comparison.txt in its run folder.
 
 | Corner | vref_err_mv | Worst point | CPU seconds |
 |---|---|---|---|
 | tt | 1.68 | 5.5 V, 125 C, code 1FH | 42 to 47 |
 | ss_cold | 1.58 | 5.5 V, 125 C, code 1FH | 44 to 46 |
-| ff_hot | 1.51 | 5.5 V, 125 C, code 1FH | 43 |
+| ff_hot | 1.51 | 5.5 V, 125 C, code 1FH | 42 to 43 |
 
-The figures come from `signoff sim signoff/nitstay.toml model` at each corner on the revision that added the model (extracted core, schematic reset and trim), the CPU time as user plus system from `/usr/bin/time` over two runs at each of tt and ss_cold and one at ff_hot, two runs at a time. The worst point lies at the highest supply and temperature with code 1FH, where INB - INA grows with the code (0.11 mV at code 00H and 0.22 mV at code 1FH in the ff_hot fit run) and the line term, taken at code 00H, falls short.
+The figures come from `signoff sim signoff/nitstay.toml model` at each corner on revision 25bf0ad (extracted core, schematic reset and trim), the CPU time as user plus system from `/usr/bin/time` over two runs at each corner, two runs at a time. The worst point lies at the highest supply and temperature with code 1FH, where INB - INA grows with the code (0.11 mV at code 00H and 0.22 mV at code 1FH in the ff_hot fit run) and the line term, taken at code 00H, falls short.
 
-`make model-sweep` runs the model alone with its defaults over 1.8 to 5.5 V, -40 to 125 C and all 64 codes, and writes `build/model_sweep.txt`. One run on the revision that added the model picked code 5 as nearest the 1.219 V trim target at 27 C and 3.3 V, with a trimmed error of 0.875 % (10.59 mV) and 31.2 ppm/C of drift at 3.3 V. With the kit's resistor coefficient the same code gives 0.908 % and 21.9 ppm/C (model figures).
+`make model-sweep` runs the model alone with its defaults over 1.8 to 5.5 V, -40 to 125 C and all 64 codes, and writes `build/model_sweep.txt`. One run on revision 25bf0ad picked code 5 as nearest the 1.219 V trim target at 27 C and 3.3 V, with a trimmed error of 0.875 % (10.59 mV) and 31.2 ppm/C of drift at 3.3 V. With the kit's resistor coefficient the same code gives 0.908 % and 21.9 ppm/C (model figures).
 
 ## Results
 

@@ -88,6 +88,28 @@ def contact_centres(start, end, size, pitch, edge):
     return [snap(first + i * pitch) for i in range(count)]
 
 
+def contact_column(sheet, cx, y1, y2, edge, toward=1):
+    """licon, li, mcon and met1 up a diffusion column. Returns the stub point at its top, or at its
+    bottom for toward = -1."""
+    for cy in contact_centres(y1, y2, 0.17, 0.34, edge):
+        sheet.licon(cx, cy)
+    sheet.box("li", cx - 0.085, y1 - 0.02, cx + 0.085, y2 + 0.02)
+    mcons = contact_centres(y1, y2, 0.17, 0.36, 0.09)
+    for cy in mcons:
+        sheet.mcon(cx, cy)
+    sheet.box("met1", cx - 0.145, mcons[0] - 0.145, cx + 0.145, mcons[-1] + 0.145)
+    return (snap(cx), snap(mcons[-1] if toward > 0 else mcons[0]))
+
+
+def tap_column(sheet, kind, left, y, w):
+    """A body tap column of the well's own kind, w tall."""
+    right = left + 0.29
+    sheet.box("tap", left, y, right, y + w)
+    implant = "nsdm" if kind == "pmos" else "psdm"
+    sheet.box(implant, left - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
+    return contact_column(sheet, (left + right) / 2, y, y + w, 0.12)
+
+
 KINDS = {
     "nmos": "sky130_fd_pr__nfet_g5v0d10v5",
     "pmos": "sky130_fd_pr__pfet_g5v0d10v5",
@@ -110,15 +132,7 @@ def mos(sheet, kind, x, y, w, l, fingers=1, tap="left"):
     points = {"source": [], "drain": []}
     for k in range(fingers + 1):
         cx = x + column / 2 + k * pitch
-        licons = contact_centres(y, y + w, 0.17, 0.34, 0.06)
-        for cy in licons:
-            sheet.licon(cx, cy)
-        sheet.box("li", cx - 0.085, y - 0.02, cx + 0.085, y + w + 0.02)
-        mcons = contact_centres(y, y + w, 0.17, 0.36, 0.09)
-        for cy in mcons:
-            sheet.mcon(cx, cy)
-        sheet.box("met1", cx - 0.145, mcons[0] - 0.145, cx + 0.145, mcons[-1] + 0.145)
-        points["source" if k % 2 == 0 else "drain"].append((snap(cx), snap(mcons[-1])))
+        points["source" if k % 2 == 0 else "drain"].append(contact_column(sheet, cx, y, y + w, 0.06))
 
     # gates joined by a poly bar above the diffusion
     head = y + w + 0.32
@@ -148,21 +162,7 @@ def mos(sheet, kind, x, y, w, l, fingers=1, tap="left"):
     # body tap column
     left = x - 0.4 - column if tap == "left" else x + length + 0.4
     right = left + column
-    sheet.box("tap", left, y, right, y + w)
-    if kind == "pmos":
-        sheet.box("nsdm", left - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
-    else:
-        sheet.box("psdm", left - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
-    cx = (left + right) / 2
-    licons = contact_centres(y, y + w, 0.17, 0.34, 0.12)
-    for cy in licons:
-        sheet.licon(cx, cy)
-    sheet.box("li", cx - 0.085, y - 0.02, cx + 0.085, y + w + 0.02)
-    mcons = contact_centres(y, y + w, 0.17, 0.36, 0.09)
-    for cy in mcons:
-        sheet.mcon(cx, cy)
-    sheet.box("met1", cx - 0.145, mcons[0] - 0.145, cx + 0.145, mcons[-1] + 0.145)
-    points["body"] = (snap(cx), snap(mcons[-1]))
+    points["body"] = tap_column(sheet, kind, left, y, w)
 
     outline = (min(x, left), y, max(x + length, right), y + w + 0.44)
     well = (outline[0] - 0.4, y - 0.4, outline[2] + 0.4, y + w + 0.4)
@@ -238,18 +238,17 @@ class Channel:
 
     def stub(self, net, point):
         """A met1 stub from a terminal up (or down) to the net's track."""
-        x, y = point
-        ty = self.y[net]
-        self.sheet.box("met1", x - 0.145, min(y, ty) - 0.145, x + 0.145, max(y, ty) + 0.16)
-        self.sheet.via1(x, ty)
-        self.xs[net].append(x)
+        self.riser(net, point, "met1", 0.145, 0.16, self.sheet.via1)
 
     def drop(self, net, point):
         """A met3 stub from a point down (or up) to the net's track."""
+        self.riser(net, point, "met3", 0.165, 0.165, self.sheet.via2)
+
+    def riser(self, net, point, layer, half, beyond, via):
         x, y = point
-        ty = self.y[net]
-        self.sheet.box("met3", x - 0.165, min(y, ty) - 0.165, x + 0.165, max(y, ty) + 0.165)
-        self.sheet.via2(x, ty)
+        track = self.y[net]
+        self.sheet.box(layer, x - half, min(y, track) - half, x + half, max(y, track) + beyond)
+        via(x, track)
         self.xs[net].append(x)
 
     def reach(self, net, x):
@@ -517,14 +516,8 @@ def row(sheet, kind, x, y, items, flip=False):
         return snap(y - v if flip else y + v)
 
     def contacts(cx, v1, v2, edge):
-        for cy in contact_centres(v1, v2, 0.17, 0.34, edge):
-            box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-        box("li", cx - 0.085, v1 - 0.02, cx + 0.085, v2 + 0.02)
-        mcons = contact_centres(v1, v2, 0.17, 0.36, 0.09)
-        for cy in mcons:
-            box("mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-        box("met1", cx - 0.145, mcons[0] - 0.145, cx + 0.145, mcons[-1] + 0.145)
-        return (snap(cx), at(mcons[-1]))
+        low, high = sorted((y - v1, y - v2) if flip else (y + v1, y + v2))
+        return contact_column(sheet, cx, low, high, edge, toward=-1 if flip else 1)
 
     islands = [item for item in items if item != "tap"]
     top = max(island[0] for island in islands)
@@ -988,22 +981,6 @@ def transistor(sheet, spec, x, y):
         sheet.box("hvi", outline[2] - 1.0, y - 0.4, outline[2] + 0.4, y + w + 0.4)
     bottom = y - (0.4 if spec["kind"] == "pmos" else 0.185)
     return terminals, (outline[0], bottom, outline[2], outline[3])
-
-
-def tap_column(sheet, kind, left, y, w):
-    right = left + 0.29
-    sheet.box("tap", left, y, right, y + w)
-    implant = "nsdm" if kind == "pmos" else "psdm"
-    sheet.box(implant, left - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
-    cx = (left + right) / 2
-    for cy in contact_centres(y, y + w, 0.17, 0.34, 0.12):
-        sheet.licon(cx, cy)
-    sheet.box("li", cx - 0.085, y - 0.02, cx + 0.085, y + w + 0.02)
-    mcons = contact_centres(y, y + w, 0.17, 0.36, 0.09)
-    for cy in mcons:
-        sheet.mcon(cx, cy)
-    sheet.box("met1", cx - 0.145, mcons[0] - 0.145, cx + 0.145, mcons[-1] + 0.145)
-    return (snap(cx), snap(mcons[-1]))
 
 
 def place_row(sheet, specs, x, y):

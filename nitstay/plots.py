@@ -35,6 +35,13 @@ def save(plot, path):
     plt.close(plot)
 
 
+def runs_of(spec, bench, pattern):
+    runs = sorted((spec / bench).glob(pattern))
+    if not runs:
+        raise ValueError(f"no {bench} run like {pattern} in {spec}")
+    return runs
+
+
 def vref_temperature(spec, output):
     plot, axes = figure()
     for corner, style in zip(CORNERS, ("-", "--", ":")):
@@ -88,9 +95,7 @@ def powerup(spec, output):
 
 def trim_transfer(spec, output):
     plot, axes = figure()
-    runs = sorted((spec / "trim").glob("tt_temp_27_vdd_3.3_sample_*"))
-    if not runs:
-        raise ValueError(f"no trim run at tt in {spec}")
+    runs = runs_of(spec, "trim", "tt_temp_27_vdd_3.3_sample_*")
     for run in runs:
         sweep = code_sweep(run / "trim_wave.txt", VDDL, 3.3)
         codes = sorted(sweep)
@@ -103,9 +108,7 @@ def trim_transfer(spec, output):
 
 def reset_thresholds(spec, output):
     plot, axes = figure()
-    runs = sorted((spec / "por").glob("tt_sample_*"))
-    if not runs:
-        raise ValueError(f"no reset run at tt in {spec}")
+    runs = runs_of(spec, "por", "tt_sample_*")
     wave = read_table(runs[0] / "por_wave.txt", ["vdd", "rstb"])
     rising = [i for i, t in enumerate(wave["time"]) if 13e-6 <= t <= 283e-6]
     falling = [i for i, t in enumerate(wave["time"]) if t >= 294e-6]

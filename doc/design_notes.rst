@@ -554,3 +554,19 @@ extracted core, code 20H), so the sample read 0.75 V. Such a fall lies
 outside the specification's ramps. The testbench now visits the supplies in
 rising order.
 
+
+Release repeated at ss, 125 C and 5.5 V
+---------------------------------------
+
+The trimmed testbench at ss_cold gave 1.131 % of trimmed error, from VREF
+15 mV low at 5.5 V and 125 C. A longer run of that point showed RSTB
+rising only at 65 us, 25 us after the code reached the pins, so the window
+at 50 to 60 us had read VREF at code 00H. In that run the hold timer ran
+out at about 33 and 49 us and emptied again each time without the release
+latch setting, with a 5 mV bump on VREF as it did; the third hold released.
+The likely path is the end of the hold kicking VPB through the timer's
+current copies, which restarts the hold, but it is not confirmed, and the
+circuit is unchanged: the release still comes, and no specification corner
+runs ss at 125 C. The trimmed testbench now puts the code on the pins at
+80 us and averages VREF from 90 to 100 us, and it takes a point only if
+RSTB stays high from the code to the end of the window.

@@ -14,11 +14,12 @@ SWEEPS = {
     5: (-40, 0, 27, 85, 125),
     9: (-40, -20, 0, 20, 40, 60, 80, 100, 125),
 }
-CODE_AT = 40e-6
-SETTLED_FROM, SETTLED_TO = 50e-6, 60e-6
+CODE_AT = 80e-6
+SETTLED_FROM, SETTLED_TO = 90e-6, 100e-6
 SETTLED_WITHIN = 10e-3
 LINE = re.compile(r"^vref_at (\S+) (\S+) = (\S+)$", re.MULTILINE)
 RIPPLE = re.compile(r"^ripple_at (\S+) (\S+) = (\S+) (\S+)$", re.MULTILINE)
+RELEASED = re.compile(r"^released_at (\S+) (\S+) = (\S+)$", re.MULTILINE)
 
 # some power-ups land the resistor model on a false operating point (VREF near or above the
 # supply), so a point whose VREF is implausible or moves by 10 mV or more over the averaging
@@ -57,8 +58,10 @@ def deck(code, vddl, points, method):
                      f"meas tran settled avg v(vref) from={SETTLED_FROM:g} to={SETTLED_TO:g}",
                      f"meas tran lowest min v(vref) from={SETTLED_FROM:g} to={SETTLED_TO:g}",
                      f"meas tran highest max v(vref) from={SETTLED_FROM:g} to={SETTLED_TO:g}",
+                     f"meas tran released min v(rstb) from={CODE_AT:g} to={SETTLED_TO:g}",
                      f'echo "vref_at {vdd:g} {temp} = $&settled"',
-                     f'echo "ripple_at {vdd:g} {temp} = $&highest $&lowest"']
+                     f'echo "ripple_at {vdd:g} {temp} = $&highest $&lowest"',
+                     f'echo "released_at {vdd:g} {temp} = $&released"']
     runs = "\n".join(runs)
     return f"""temperature sweeps after trim, code {code}
 {preamble()}
@@ -73,7 +76,8 @@ Vlogic0 logic0 0 0
 {bits}
 
 * the code reaches the pins at {CODE_AT * 1e6:g} us, after the release, because a code that switched
-* in with the release sent the resistor model to a false operating point at some temperatures
+* in with the release sent the resistor model to a false operating point at some temperatures; the
+* release came at 65 us at ss, 125 C and 5.5 V, and a point whose RSTB is not high from then on is not taken
 Vlogic1 logic1 0 pwl(0 0 {CODE_AT:g} 0 {CODE_AT + 20e-9:g} {vddl})
 
 .control
@@ -83,16 +87,18 @@ Vlogic1 logic1 0 pwl(0 0 {CODE_AT:g} 0 {CODE_AT + 20e-9:g} {vddl})
 """
 
 
-def settled(output, points):
-    """VREF of each point that stayed within 10 mV over the averaging window; the others are left out."""
+def settled(output, points, vddl):
+    """VREF of each point that was released before its code and stayed within 10 mV over the averaging
+    window; the others are left out."""
     averages = {(float(vdd), int(temp)): float(value) for vdd, temp, value in LINE.findall(output)}
     ripples = {(float(vdd), int(temp)): (float(high), float(low)) for vdd, temp, high, low in RIPPLE.findall(output)}
+    releases = {(float(vdd), int(temp)): float(value) for vdd, temp, value in RELEASED.findall(output)}
     found = {}
     for point in points:
-        if point not in averages or point not in ripples:
+        if point not in averages or point not in ripples or point not in releases:
             raise BenchError(f"no VREF at {point[0]:g} V, {point[1]} C")
         high, low = ripples[point]
-        if 0.5 < averages[point] < 2.0 and high - low < SETTLED_WITHIN:
+        if 0.5 < averages[point] < 2.0 and high - low < SETTLED_WITHIN and releases[point] > vddl / 2:
             found[point] = averages[point]
     return found
 
@@ -108,7 +114,7 @@ def sweep(directory, code, vddl, temps):
             break
         runs += 1
         output = run_deck(directory, f"temperature{runs}", deck(code, vddl, missing, method))
-        found.update(settled(output, missing))
+        found.update(settled(output, missing, vddl))
     unsettled = [point for point in points if point not in found]
     if unsettled:
         raise BenchError("VREF does not settle at " + ", ".join(f"{vdd:g} V {temp} C" for vdd, temp in unsettled))

@@ -22,11 +22,12 @@ def test_unknown_temperature_set_fails(monkeypatch, value):
         temperatures()
 
 
-def log(points, value=lambda vdd, temp: 1.2 + temp * 1e-5, ripple=0.0):
+def log(points, value=lambda vdd, temp: 1.2 + temp * 1e-5, ripple=0.0, rstb=1.8):
     lines = []
     for vdd, temp in points:
         lines.append(f"vref_at {vdd:g} {temp} = {value(vdd, temp):.6f}")
         lines.append(f"ripple_at {vdd:g} {temp} = {value(vdd, temp) + ripple:.6f} {value(vdd, temp):.6f}")
+        lines.append(f"released_at {vdd:g} {temp} = {rstb:.6f}")
     return "\n".join(lines)
 
 
@@ -34,19 +35,19 @@ POINTS = [(vdd, temp) for vdd in SUPPLIES for temp in (-40, 27, 125)]
 
 
 def test_settled_points_in_any_order():
-    found = settled(log(reversed(POINTS)), POINTS)
+    found = settled(log(reversed(POINTS)), POINTS, 1.8)
     assert found[3.3, 125] == pytest.approx(1.20125)
     assert sorted(found) == sorted(POINTS)
 
 
 @pytest.mark.parametrize("value, ripple", [(lambda vdd, temp: 4.28, 0.0), (lambda vdd, temp: 1.26, 0.8)])
 def test_false_state_or_spike_is_left_out(value, ripple):
-    assert settled(log([(5.5, -40)], value, ripple), [(5.5, -40)]) == {}
+    assert settled(log([(5.5, -40)], value, ripple), [(5.5, -40)], 1.8) == {}
 
 
 def test_missing_point_fails():
     with pytest.raises(BenchError):
-        settled(log(POINTS[1:]), POINTS)
+        settled(log(POINTS[1:]), POINTS, 1.8)
 
 
 def test_unsettled_point_is_run_again(monkeypatch, tmp_path):
@@ -71,3 +72,15 @@ def test_point_that_never_settles_fails(monkeypatch, tmp_path):
     monkeypatch.setattr("nitstay.trimmed.preamble", lambda: "")
     with pytest.raises(BenchError, match="does not settle"):
         sweep(tmp_path, 5, 1.8, (-40, 27, 125))
+
+
+def test_point_not_released_before_its_code_is_left_out():
+    # ss, 125 C, 5.5 V released at 65 us, and VREF in the window was still the value at code 00H
+    assert settled(log([(5.5, 125)], rstb=0.0), [(5.5, 125)], 1.8) == {}
+    assert settled(log([(5.5, 125)], rstb=1.62), [(5.5, 125)], 1.62) == {(5.5, 125): pytest.approx(1.20125)}
+
+
+def test_missing_release_line_fails():
+    text = "\n".join(line for line in log([(5.5, 125)]).split("\n") if not line.startswith("released_at"))
+    with pytest.raises(BenchError):
+        settled(text, [(5.5, 125)], 1.8)

@@ -132,7 +132,7 @@ Electrical characteristics
 --------------------------
 
 Figures come from one run of ``.ci/run`` on a clean clone of revision
-{rev}, with the drawn core's extracted netlist and the reset and trim blocks
+ccbb7f8, with the drawn core's extracted netlist and the reset and trim blocks
 as schematics (signoff's own table calls these rows "on the schematic",
 because not every block is drawn). Minimum and maximum are over the
 corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples
@@ -151,8 +151,8 @@ corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples
    * - VREF error after trim, from 1.21 V
      - trimmed at 27 C, 3.3 V; 1.8 to 5.5 V, -40 to 125 C
      -
-     - {trim_typ}
-     - {trim_max}
+     - 0.876
+     - 0.876
      - %
    * - VREF error after power-up with the stored code
      - ramps of 10 and 300 us to 1.8 and 5.5 V, loader in the loop
@@ -163,7 +163,7 @@ corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples
    * - VREF drift after trim (stretch)
      - 3.3 V, box method, tt
      -
-     - {drift}
+     - 27.2
      -
      - ppm/C
    * - VREF at code 00H
@@ -269,7 +269,7 @@ corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples
      - 0.052
      - V
    * - Model against transistors, VREF
-     - 24 points of supply, temperature and code per corner
+     - 24 points of supply, temperature and code per corner (model)
      -
      -
      - 1.66
@@ -502,7 +502,9 @@ Layout
      - each 1:2 native pair as the unit between the halves of the doubled device
      - A gradient along the row moves both sides alike.
 
-Magic extracts the layout with capacitance only, and ``make extracted`` joins the series resistor stripes and the parallel transistor fingers of its netlist into one instance each (``nitstay/merge.py``), as the schematic lists them, because every kit device costs time at each step of a transient: with the 32 resistor units of the bandgap core as separate instances, a trim testbench run took 59 s against 34 s. Couplings under 1 fF are moved to ground on both of their nets, which keeps each net's total and took 8 % off a trim testbench run. The joined netlist, ``build/layout/core.spice``, is what every testbench simulates in place of the core's schematic (``signoff/nitstay.toml``), and what ``signoff/core.toml`` holds to the drawn core's own row. A planted fault (``tests/cases/fault_layout_r1_joint.patch``) cuts the bridge between the two R1 stripes, and LVS must refuse it.
+Magic extracts the layout with capacitance only, and ``make extracted`` joins the series resistor stripes and the parallel transistor fingers of its netlist into one instance each (``nitstay/merge.py``), as the schematic lists them, because every kit device costs time at each step of a transient: with the 32 resistor units of the bandgap core as separate instances, one trim testbench run at tt took 59 s against 34 s (schematic core, one-off runs). Couplings under 1 fF are moved to ground on both of their nets, which keeps each net's total and took 8 % off a trim testbench run at tt (one-off runs side by side). The joined netlist, ``build/layout/core.spice``, is what every testbench simulates in place of the core's schematic (``signoff/nitstay.toml``), and what ``signoff/core.toml`` holds to the drawn core's own row. A planted fault (``tests/cases/fault_layout_r1_joint.patch``) cuts the bridge between the two R1 stripes, and LVS must refuse it.
+
+The figures below are signoff's, from ``signoff/core.toml`` in the run of revision ccbb7f8.
 
 .. list-table::
    :header-rows: 1

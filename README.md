@@ -23,14 +23,14 @@ The datasheet, `doc/datasheet.rst`, describes the blocks, pins, electrical chara
 
 ## Results
 
-Every figure below is the worst over the corners tt, ss_cold and ff_hot, from one run of `.ci/run` on a clean clone of revision {rev}. The view says what was simulated: extracted means the drawn core's extracted netlist with the reset and trim blocks as schematics (signoff's own table says "on the schematic" for these rows, because not every block is drawn), core alone means the extracted core with its real loads in `signoff/core.toml`, model means the real-number model against the transistors, and logic and flow mean the loader's RTL and its routed layout. Mismatch rows are judged over 30 fixed-seed samples, and their figure is the worse of mean minus and mean plus 3 sigma. Rows marked own are the project's, in `signoff/nitstay.toml`; the others are locked in `signoff/nitstay.limits.toml` and `signoff/core.limits.toml`. The stretch rows gate nothing.
+Every figure below is the worst over the corners tt, ss_cold and ff_hot, from one run of `.ci/run` on a clean clone of revision ccbb7f8 (later revisions change only documents and the curves). The view says what was simulated: extracted means the drawn core's extracted netlist with the reset and trim blocks as schematics (signoff's own table says "on the schematic" for these rows, because not every block is drawn), core alone means the extracted core with its real loads in `signoff/core.toml`, model means the real-number model against the transistors, and logic and flow mean the loader's RTL and its routed layout. Mismatch rows are judged over 30 fixed-seed samples, and their figure is the worse of mean minus and mean plus 3 sigma. Rows marked own are the project's, in `signoff/nitstay.toml`; the others are locked in `signoff/nitstay.limits.toml` and `signoff/core.limits.toml`. The stretch rows gate nothing.
 
 | Row | Limit | Worst figure | Where | Testbench | View | Status |
 |---|---|---|---|---|---|---|
 | function_tt | at most 2 % | 0.878 % | tt, 300 us ramp to 5.5 V | powerup | extracted | met |
 | function | at most 2 % | 0.878 % | tt, 300 us ramp to 5.5 V | powerup | extracted | met |
-| vref_trimmed | at most 2 % | {trim_max} | {trim_where} | trimmed | extracted | met |
-| drift (stretch) | at most 40 ppm/C | {drift} ppm/C | tt, 3.3 V | trimmed | extracted | met |
+| vref_trimmed | at most 2 % | 0.876 % | tt | trimmed | extracted | met |
+| drift (stretch) | at most 40 ppm/C | 27.2 ppm/C | tt, 3.3 V | trimmed | extracted | met |
 | startup_settling | at most 1 % | 0.966 % | ss_cold, 300 us ramp to 5.5 V | powerup | extracted | met |
 | release_after_core | at most 1 % | 0.366 % | ss_cold, 300 us ramp to 1.8 V | powerup | extracted | met |
 | startup_off | at most 5 nA | 0.036 nA | ff_hot, 5.5 V | powerup | extracted | met |
@@ -62,20 +62,23 @@ The drawn core has no DRC error in KLayout's deck or Magic's full rules and matc
 
 ### CI time
 
-Measured by `/usr/bin/time -v bash .ci/run` on a clean clone of revision 0ed0059 with an empty HOME, on this 8-core machine with nothing else running: 20 min 53 s of wall time and 134.1 CPU minutes (user plus system) against the 150-minute budget. The same measurement gave 131.6 CPU minutes (19 min 52 s) on revision bc95dd4 and 142.8 (22 min 48 s) on revision 59c1645, which differ from 0ed0059 only by device bypass in the trim testbench and by documents. A testbench's CPU minutes below are the sum of its runs' durations, each run one single-threaded ngspice on one core; they add up to 143.5, a little over the measured total because a duration also counts the time a run waits for a core.
+Measured by `/usr/bin/time -v bash .ci/run` on a clean clone of revision ccbb7f8 with an empty HOME, on this 8-core machine with nothing else running: 19 min 7 s of wall time and 129.7 CPU minutes (user plus system) against the 150-minute budget, with both verdicts `SIGNOFF PASS`. A testbench's CPU minutes below are the sum of its runs' durations, each run one single-threaded process on one core; they add up to 130.5, a little over the measured total because a duration also counts the time a run waits for a core. Identical runs on this machine have differed by 15 to 30 %.
 
-| Testbench | Runs | CPU minutes |
-|---|---|---|
-| trim | 90 | 61.0 |
-| por | 90 | 28.6 |
-| powerup | 13 | 16.9 |
-| brownout | 3 | 12.6 |
-| trimmed | 3 | 9.5 |
-| loop | 9 | 7.6 |
-| line, psrr, startup, offset | 15 | 5.7 |
-| faults (startup_zero_state with the planted diode) | 6 | 1.5 |
-
-The model testbench came later and is not in these totals: about 45 CPU seconds at each corner, and as much again for its planted fault, 4.5 CPU minutes in all.
+| Configuration | Testbench | Runs | CPU minutes |
+|---|---|---|---|
+| nitstay | trim | 90 | 53.6 |
+| nitstay | por | 90 | 26.4 |
+| nitstay | powerup | 13 | 13.7 |
+| nitstay | trimmed | 3 | 11.2 |
+| nitstay | brownout | 3 | 6.4 |
+| nitstay | loop | 9 | 4.1 |
+| nitstay | faults (startup, model and logic rows with their planted faults) | 10 | 2.3 |
+| nitstay | flow | 1 | 2.0 |
+| nitstay | model | 3 | 1.3 |
+| nitstay | startup, psrr, line, offset | 15 | 4.2 |
+| nitstay | logic | 1 | under 0.1 |
+| core | loop | 9 | 5.4 |
+| core | DRC, LVS, extraction, layout fault | | under 1 |
 
 ## Getting started
 

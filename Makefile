@@ -44,16 +44,16 @@ build/layout/core.spice: build/layout/core.gds nitstay/merge.py cells/core.spice
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-powerup: logic
+powerup: logic extracted
 	signoff sim signoff/nitstay.toml powerup --corner tt --at vdd=3.3 --at tramp=10e-6
 
 # nine temperatures from -40 to 125 C, at each corner in CORNERS
-trimmed-full: | $(BUILD)
+trimmed-full: extracted | $(BUILD)
 	signoff sim signoff/nitstay.toml trimmed --corner $(CORNERS) --at temperatures=9 -j $(JOBS) \
 		--out build/signoff/trimmed_full > build/trimmed_full.txt; status=$$?; cat build/trimmed_full.txt; exit $$status
 
 # 30 mismatch samples at tt, each trimmed at 27 C and 3.3 V, then -40, 27 and 125 C at 1.8, 3.3 and 5.5 V
-trimmed-mismatch: | $(BUILD)
+trimmed-mismatch: extracted | $(BUILD)
 	signoff sim signoff/nitstay.toml trimmed --corner tt --samples 30 --at temperatures=3 -j $(JOBS) \
 		--out build/signoff/trimmed_mismatch > build/trimmed_mismatch.log; status=$$?; cat build/trimmed_mismatch.log; \
 		$(PYTHON) -m nitstay.mismatch build/signoff/trimmed_mismatch/spec/trimmed > build/trimmed_mismatch.txt; \
@@ -61,7 +61,7 @@ trimmed-mismatch: | $(BUILD)
 
 # each block's shortest testbenches at the crossed corners of corners/crossed.toml, nominal only
 CROSSED := ss_cold_high_supply ff_hot_low_supply sf_cold fs_cold sf_hot fs_hot ss_cold_low_passives ff_hot_high_passives
-crossed: logic | $(BUILD)
+crossed: logic extracted | $(BUILD)
 	status=0; for corner in $(CROSSED); do \
 		signoff sim corners/crossed.toml line startup loop por trim --corner $$corner --samples 0 -j $(JOBS) \
 			--out build/signoff/crossed_$$corner || status=1; \

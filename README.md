@@ -58,7 +58,7 @@ Every figure below is the worst over the corners tt, ss_cold and ff_hot, from on
 | logic_bench, logic_reset | 0, 0 | 0, 0 | once | logic | logic | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 96.88 ns, 0.11 ns | slow (setup), fast (hold) | flow | flow | met |
 
-The drawn core has no DRC error in KLayout's deck or Magic's full rules and matches its schematic (116 devices, 9 ports), with an area of 38698 um2 and 1498 fF of wiring capacitance in the simulated netlist. At 3.3 V and 27 C the typical part draws 21.1 uA, and the loaded code is 5 at tt and ff_hot and 4 at ss_cold (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.55 mV at mean plus 3 sigma against 24.2 mV (`make trimmed-mismatch` on revision 72eb338, schematic, before the core was drawn; recorded in `doc/error_budget.rst`). The four planted faults (the start-up diode drawn as an enhancement device, a trim branch with one string fewer, the loader's wait one clock short, the R1 joint cut in the layout) are each caught by their row or by LVS. `signoff/pending` is empty.
+The drawn core has no DRC error in KLayout's deck or Magic's full rules and matches its schematic (116 devices, 9 ports), with an area of 38698 um2 and 1498 fF of wiring capacitance in the simulated netlist. At 3.3 V and 27 C the typical part draws 21.1 uA, and the loaded code is 5 at tt and ff_hot and 4 at ss_cold (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.55 mV at mean plus 3 sigma against 24.2 mV (`make trimmed-mismatch` on revision 72eb338, schematic, before the core was drawn; recorded in `doc/error_budget.rst`). The four planted faults (the start-up diode drawn as an enhancement device, a trim branch with one string fewer, the loader's wait one clock short, the R1 joint cut in the layout) are each caught by their row or by LVS. `signoff/pending` is empty, and `signoff run --release` on the same clone gave `SIGNOFF PASS` for both configurations.
 
 ### CI time
 

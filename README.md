@@ -62,7 +62,7 @@ The drawn core has no DRC error in KLayout's deck or Magic's full rules and matc
 
 ### CI time
 
-Measured by `/usr/bin/time -v bash .ci/run` on a clean clone of revision ccbb7f8 with an empty HOME, on this 8-core machine with nothing else running: 19 min 7 s of wall time and 129.7 CPU minutes (user plus system) against the 150-minute budget, with both verdicts `SIGNOFF PASS`. A testbench's CPU minutes below are the sum of its runs' durations, each run one single-threaded process on one core; they add up to 130.5, a little over the measured total because a duration also counts the time a run waits for a core. Identical runs on this machine have differed by 15 to 30 %.
+Measured by `/usr/bin/time -v bash .ci/run` on a clean clone of revision ccbb7f8 with an empty HOME, on this 8-core machine with nothing else running: 19 min 7 s of wall time and 129.7 CPU minutes (user plus system) against the 150-minute budget, with both verdicts `SIGNOFF PASS`. The same measurement on revision 1ba76b0, which differs only by documents, the curves and the Makefile's record targets, gave 17 min 28 s and 119.1 CPU minutes. A testbench's CPU minutes below are the sum of its runs' durations, each run one single-threaded process on one core; they add up to 130.5, a little over the measured total because a duration also counts the time a run waits for a core. Identical runs on this machine have differed by 15 to 30 %.
 
 | Configuration | Testbench | Runs | CPU minutes |
 |---|---|---|---|

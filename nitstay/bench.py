@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -31,6 +32,14 @@ def setting(name, convert=str):
         return convert(value)
     except ValueError:
         raise BenchError(f"SIGNOFF_{name}={value!r} is not a {convert.__name__}") from None
+
+
+def tool(name):
+    """Path of a program on PATH; a missing one fails the testbench."""
+    path = shutil.which(name)
+    if path is None:
+        raise BenchError(f"{name} is not on PATH")
+    return path
 
 
 def workdir():

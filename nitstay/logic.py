@@ -1,23 +1,15 @@
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from nitstay.bench import ROOT, BenchError, main, setting
+from nitstay.bench import ROOT, BenchError, main, setting, tool
 
 LOADER = ROOT / "rtl" / "trim_loader.sv"
 MODEL = ROOT / "rtl" / "nitstay_model.sv"
 MEMORY = ROOT / "benches" / "logic" / "nvm_model.sv"
 BENCH = ROOT / "benches" / "logic" / "loader_tb.sv"
 RESET = ROOT / "benches" / "logic" / "loader_reset_tb.sv"
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise BenchError(f"{name} is not on PATH")
-    return path
 
 
 def compile_bench(directory, top, sources):

@@ -12,6 +12,8 @@ import re
 import sys
 from pathlib import Path
 
+from nitstay.netlist import logical_lines
+
 RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po_(\d)p(\d\d)$")
 LENGTH = re.compile(r"^l=([0-9.eE+-]+)$")
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
@@ -27,23 +29,9 @@ def joint_length(width):
     return 2 * head / per_um - 0.0592
 
 
-def read_lines(lines):
-    """Lines with continuations joined."""
-    joined = []
-    for line in lines:
-        line = line.rstrip("\n")
-        if line.startswith("+"):
-            if not joined:
-                raise ValueError("continuation before any line")
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
-
-
 def read(lines):
-    """Subcircuit header, elements and ends line, with continuations joined."""
-    joined = read_lines(lines)
+    """Subcircuit header, elements and ends line, with comments dropped and continuations joined."""
+    joined = logical_lines("".join(lines))
     header = [i for i, line in enumerate(joined) if line.lower().startswith(".subckt")]
     ends = [i for i, line in enumerate(joined) if line.lower().startswith(".ends")]
     if len(header) != 1 or len(ends) != 1 or ends[0] < header[0]:
@@ -58,8 +46,6 @@ def merge(lines):
     resistors, others, capacitors = {}, [], []
     for line in body:
         fields = line.split()
-        if not fields or line.startswith("*"):
-            continue
         name = fields[0]
         if name[0] in "Xx" and len(fields) == 6 and RESISTOR.match(fields[4]):
             match = LENGTH.match(fields[5])
@@ -110,7 +96,7 @@ def merge(lines):
         raise ValueError("a resistor loop has no outer end")
 
     # one instance per chain, inner capacitance moved to the nearer end
-    moved, output = {}, [before[0], "* series stripes and parallel fingers joined by nitstay.merge"] + before[1:]
+    moved, output = {}, ["* extracted, series stripes and parallel fingers joined by nitstay.merge"] + before
     for chain, start, end, nets in chains:
         first = resistors[chain[0]]
         match = RESISTOR.match(first["model"])
@@ -182,10 +168,8 @@ def subcircuits(path, found=None):
     """Subcircuit definitions of a SPICE file and the files it includes, by lower-case name."""
     found = {} if found is None else found
     current = None
-    for line in read_lines(Path(path).read_text().splitlines()):
-        fields = line.split(";")[0].split()
-        if not fields or fields[0].startswith("*"):
-            continue
+    for line in logical_lines(Path(path).read_text()):
+        fields = line.split()
         keyword = fields[0].lower()
         if keyword == ".include":
             subcircuits(Path(path).parent / fields[1].strip("'\""), found)

@@ -1,11 +1,10 @@
 import math
 import re
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
 
-from nitstay.bench import BenchError, ROOT, main, preamble, run_deck, setting, workdir
+from nitstay.bench import BenchError, ROOT, main, preamble, run_deck, setting, tool, workdir
 from nitstay.netlist import logical_lines
 from nitstay.trim import code_to_word
 from nitstay.waveform import crossings, read_table, value_at
@@ -495,13 +494,6 @@ def reset_parameters(text):
     if SENSE not in rising or SENSE not in falling or missing:
         raise ValueError(f"the reset strings lack {SENSE} or the taps {missing}")
     return {"sense_rising": rising[SENSE], "sense_falling": falling[SENSE], **{tap: reference[tap] for tap in TAPS}}
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise BenchError(f"{name} is not on PATH")
-    return path
 
 
 def parameter_module(parameters):

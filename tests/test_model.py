@@ -1,5 +1,4 @@
 import math
-import shutil
 from dataclasses import replace
 
 import pytest
@@ -293,7 +292,6 @@ def test_worst_difference_in_either_order():
     assert worst_difference(samples[::-1], values[::-1])[1].code == CODE_20H
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not on PATH")
 def test_model_follows_its_equation(tmp_path):
     parameters = {"veb_27": 0.7, "emission": 1.0, "ptat_n": 1.0, "ptat_n_tc1": 0.0, "ptat_n_tc2": 0.0,
                   "ptat_n_current": 0.0, "ra_ohm": 160e3, "r1_ohm": 20e3, "unit_ohm": 200e3, "line_gain": 1e-3,

@@ -48,7 +48,7 @@ meas ac f_cross_hz when gain_db=0 fall=1
 meas ac phase_cross find phase_deg when gain_db=0 fall=1
 let pm_deg = 180 + phase_cross
 * a margin is only reported for an operating point that regulates
-if ac1.vref_op > 1.0 and ac1.vref_op < 1.4
+if ac1.vref_op > 1.1 and ac1.vref_op < 1.3
 echo "pm_deg = $&pm_deg"
 end
 .endc

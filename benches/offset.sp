@@ -10,7 +10,9 @@ foreach sign 1 -1
 reset
 let shifted = base + $sign*0.0023
 alter @m.xcore.xamp.xm1.msky130_fd_pr__nfet_05v0_nvt[delvto] = $&shifted
-tran 0.25u 70u uic
+* steps of at most 0.1 us, because after the core formed a 0.25 us step once jumped to a false solution of
+* the resistor model with INB near -400 V (tt, 5.5 V)
+tran 0.25u 70u 0 0.1u uic
 meas tran vref_final avg v(vref) from=60u to=70u
 let error = abs(v(vref) - vref_final)/vref_final
 meas tran formed_at when error=0.01 fall=last

@@ -3,7 +3,9 @@ start-up from the zero-current state: vpb held at vdd and vref at 0 v, then rele
 .include benches/zero_state.inc
 
 .control
-tran 0.25u 70u uic
+* steps of at most 0.1 us, because after the core formed a 0.25 us step once jumped to a false solution of
+* the resistor model with INB near -400 V (tt, 5.5 V)
+tran 0.25u 70u 0 0.1u uic
 meas tran vref_final avg v(vref) from=60u to=70u
 
 * a run that does not settle near 1.2 V counts as never formed

@@ -16,6 +16,7 @@ from nitstay.trimpost import code_sweep  # noqa: E402
 from nitstay.waveform import read_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNER_SUPPLIES = {"tt": 3.3, "ss_cold": 1.8, "ff_hot": 5.5}
 SUPPLIES = (1.8, 3.3, 5.5)
 VDDL = 1.8
 LINE = re.compile(r"^vref_at (\S+) (\S+) = (\S+)$", re.MULTILINE)
@@ -121,12 +122,27 @@ def reset_thresholds(spec, output):
     save(plot, output / "reset_thresholds.png")
 
 
+def supply_rejection(spec, output):
+    plot, axes = figure()
+    for corner in CORNERS:
+        path = spec / "psrr" / corner / "rejection.txt"
+        if not path.is_file():
+            raise ValueError(f"no psrr run at {corner} in {spec}")
+        curve = read_table(path, ["rejection"])
+        axes.semilogx(curve["time"], [-value for value in curve["rejection"]],
+                      label=f"{corner}, {CORNER_SUPPLIES[corner]:g} V")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("VREF / VDD (dB)")
+    axes.legend(fontsize=7)
+    save(plot, output / "supply_rejection.png")
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: python3 -m nitstay.plots RUN OUTPUT")
     spec, output = Path(sys.argv[1]) / "spec", Path(sys.argv[2])
     output.mkdir(parents=True, exist_ok=True)
-    for draw in (vref_temperature, vref_supply, powerup, trim_transfer, reset_thresholds):
+    for draw in (vref_temperature, vref_supply, powerup, trim_transfer, reset_thresholds, supply_rejection):
         draw(spec, output)
 
 

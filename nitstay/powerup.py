@@ -1,6 +1,9 @@
+import os
+
 from nitstay.bench import BenchError, main, run_deck, setting, workdir
 from nitstay.search import search
-from nitstay.waveform import crossings, read_table, value_at
+from nitstay.trim import word_to_code
+from nitstay.waveform import crossings, peak_before, read_table, value_at
 from nitstay.whole import copy_logic, deck
 
 NOMINAL = 1.21
@@ -10,13 +13,27 @@ SAVED = ["vdd", "vref", "rstb", "nvm_read", "bypass", "supply"]
 BYPASS = "@m.xtop.xcore.xstart.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]"
 
 
+def stored_code():
+    """Code given as a stored word such as 1fh in place of the trim search.
+
+    The word keeps its h, because a bare 20 reaches the testbench as the number 20.0.
+    """
+    text = setting("STORED").lower()
+    try:
+        if not text.endswith("h") or len(text) != 3:
+            raise ValueError
+        return word_to_code(int(text[:-1], 16))
+    except ValueError:
+        raise BenchError(f"stored word {text!r} is not a word from 00h to 3fh") from None
+
+
 def figures():
     directory = workdir()
     vdd = setting("VDD", float)
     tramp = setting("TRAMP", float)
     vddl = setting("VDDL", float)
 
-    code, _ = search(directory)
+    code = stored_code() if os.environ.get("SIGNOFF_STORED") else search(directory)[0]
 
     copy_logic(directory)
 
@@ -60,6 +77,7 @@ def figures():
         "error_pct": 100 * abs(final - NOMINAL) / NOMINAL,
         "settle_pct": 100 * abs(settled - final) / final,
         "formed_pct": 100 * abs(at_release - untrimmed) / untrimmed,
+        "vref_peak_v": peak_before(times, wave["vref"], releases[0]),
         "bypass_na": 1e9 * abs(average("bypass")),
         "idd_ua": 1e6 * average("supply"),
     }

@@ -57,3 +57,13 @@ def crossings(times, values, level, rising):
             share = before / (before - after)
             found.append(times[index - 1] + share * (times[index] - times[index - 1]))
     return found
+
+
+def peak_before(times, values, instant):
+    """Largest sample of a signal up to an instant."""
+    if len(times) != len(values):
+        raise ValueError("times and values differ in length")
+    picked = [value for time, value in zip(times, values) if time <= instant]
+    if not picked:
+        raise ValueError(f"no sample before {instant}")
+    return max(picked)

@@ -40,7 +40,20 @@ def test_a_line_run_without_a_supply_fails(tmp_path):
         plots.vref_supply(spec, tmp_path)
 
 
+def test_supply_rejection_draws_the_transfer(tmp_path, monkeypatch):
+    spec = tmp_path / "spec"
+    for corner in plots.CORNERS:
+        folder = spec / "psrr" / corner
+        folder.mkdir(parents=True)
+        (folder / "rejection.txt").write_text("100 60\n1e5 28\n")
+    drawn = {}
+    monkeypatch.setattr(plots.plt.Axes, "semilogx", lambda self, *a, **k: drawn.setdefault(k.get("label"), a))
+    plots.supply_rejection(spec, tmp_path)
+    assert drawn["ss_cold, 1.8 V"] == ([100.0, 1e5], [-60.0, -28.0])
+    assert (tmp_path / "supply_rejection.png").is_file()
+
+
 def test_missing_runs_fail(tmp_path):
-    for draw in (plots.trim_transfer, plots.reset_thresholds):
+    for draw in (plots.trim_transfer, plots.reset_thresholds, plots.supply_rejection):
         with pytest.raises(ValueError):
             draw(tmp_path / "spec", tmp_path)

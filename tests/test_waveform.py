@@ -2,7 +2,7 @@ import pytest
 
 from nitstay.trim import code_to_word
 from nitstay.trimpost import code_sweep, codes_at, read_codes
-from nitstay.waveform import crossings, read_table, value_at
+from nitstay.waveform import crossings, peak_before, read_table, value_at
 
 VDDL = 1.8
 VDD = 3.3
@@ -55,6 +55,17 @@ def counting_wave(path, order, vref_of, reset=lambda time: time >= 10e-6, high=V
                 row += [time, bit]
             rows.append(row)
     write(path, rows)
+
+
+def test_peak_before_an_instant():
+    times = [0, 1e-6, 2e-6, 3e-6]
+    values = [0.0, 2.4, 1.2, 3.0]
+    assert peak_before(times, values, 2.5e-6) == 2.4
+    assert peak_before(times, values, 3e-6) == 3.0
+    with pytest.raises(ValueError):
+        peak_before(times, values, -1e-6)
+    with pytest.raises(ValueError):
+        peak_before(times, values[:3], 2e-6)
 
 
 def test_code_sweep_decodes_the_bits(tmp_path):

@@ -570,3 +570,55 @@ circuit is unchanged: the release still comes, and no specification corner
 runs ss at 125 C. The trimmed testbench now puts the code on the pins at
 80 us and averages VREF from 90 to 100 us, and it takes a point only if
 RSTB stays high from the code to the end of the window.
+
+Supply rejection of the Miller-compensated loop
+-----------------------------------------------
+
+VREF/VDD was 0.0039 at 1 kHz and rose 20 dB a decade to 0.39 at 100 kHz
+(tt, extracted core), and on a ramp VREF carried the slope times 0.5 to
+0.64 us. The Miller capacitor held VPB to VREF above the loop's dominant
+pole, so MPOUT's gate-source voltage followed VDD and only the falling loop
+gain fought it. The dominant capacitor now sits between VPB and VDD (7.2 pF
+through 20 kohm, whose zero near 1.1 MHz returns the phase margin), and the
+Miller capacitor is gone. The path run of the psrr testbench at tt, 3.3 V
+(schematic) shows VPB following VDD to within 0.4 % up to 100 kHz. A first
+trial without the series resistor had 42 degrees of phase margin at 7.2 pF.
+
+Start-up cycling against the compensation capacitor
+---------------------------------------------------
+
+With the new compensation, the core took 41 us to form from its zero-current
+state at 3.3 V, ss_cold (schematic). The bypass slammed VPB down on the
+7.2 pF, VREF went to VDD before FORMED rose, and the loop then turned MPOUT
+off. Because every amplifier current is a copy of MPOUT's, the amplifier lost
+its bias, the start-up fired again, and the two took turns. A 500 kohm
+resistor in the bypass now limits its current to a few microamps, and the
+start-up testbench also runs at 2.5 and 3.3 V (startup_zero_state_mid). At
+250 kohm the core formed within 13.8 us everywhere but VREF peaked at 3.35 V
+on the 10 us ramp to 5.5 V, ss_cold, because VPB lagged the ramp.
+
+False solution in the start-up testbench
+----------------------------------------
+
+One start-up run (tt, 5.5 V, schematic) formed at 25 us and then, in a quiet
+stretch of 0.25 us steps, jumped to INB = -397 V with VREF at VDD. The
+voltage-dependent body of res_xhigh_po admits such a solution. The start-up
+and offset testbenches now take steps of at most 0.1 us, and the same run
+forms in 3.7 us.
+
+Unformed operating points in the AC testbenches
+-----------------------------------------------
+
+At 3.3 V, ss_cold, the 20 us transient that sets the AC operating point ended
+with VREF at 0.65 V in the loop testbench and 1.01 V in the psrr testbench,
+and the psrr testbench's window of 1.0 to 1.4 V accepted the second as a
+regulating point (22.9 dB). A transient with a supply ramp failed at its
+first point with a singular matrix. The bypass resistor above removed the
+cause, and both testbenches now accept an operating point only between 1.1
+and 1.3 V.
+
+Stored word read as a number
+----------------------------
+
+A stored code given to the powerup testbench as the word 20 reached it as
+20.0 and failed. Stored words now carry their h (20h, 1fh).

@@ -894,7 +894,7 @@ ROWS = [
      device("XMN0", "nmos", 4, 4, "NG", "nb0", "sn0", fingers=2),
      device("XMNEN", "nmos", 4, 1, "sn0", "FORMED", "VSS"),
      device("XMN1", "nmos", 1, 2, "nx", "NG", "VSS"),
-     device("XMN2", "native", 4, 1, "VPB", "VPB", "nx")],
+     device("XMN2", "native", 4, 1, "VPB", "VPB", "ny")],
     # formed buffer and the reg gate
     [device("XMI1N", "nmos", 1, 1, "fbn", "fb", "VSS"),
      device("XMI2N", "nmos", 1, 1, "FORMED", "fbn", "VSS"),
@@ -929,6 +929,7 @@ ROWS = [
 # series stripes of res_xhigh_po, both ends at the top
 RDA_STRIPES, RDA_LENGTH = 56, 72.645
 RS_STRIPES, RS_LENGTH = 4, 67.5
+BY_STRIPES, BY_LENGTH = 2, 45.0
 NARROW_WIDTH, NARROW_PITCH = 0.35, 1.2
 
 # mim caps in one row over the resistor: name, side, top plate net, bottom plate net
@@ -939,9 +940,9 @@ CAP_GAP = 4.5
 # met2 tracks of each channel, bottom up; nets sharing a track run left to right
 TRACKS = [
     # over the resistor and caps
-    [["VDD"], ["alive", "sp0"], ["n2", "fb"], ["VSS"], ["THIRD"], ["rb"], ["wb"]],
+    [["VDD", "ny"], ["alive", "sp0", "nx"], ["n2", "fb"], ["VSS"], ["THIRD"], ["rb"], ["wb"]],
     [["VSS"], ["nbr", "t2"], ["t1", "rb"], ["EMIT", "INA"], ["fb"], ["INB"], ["VDD"]],
-    [["VSS"], ["nbr", "wp", "nx"], ["t3", "nb0", "NG"], ["FLOOR", "sn0"], ["wb", "FORMED"], ["VPB"], ["VDD"]],
+    [["VSS"], ["nbr", "wp", "nx"], ["t3", "nb0", "NG", "ny"], ["FLOOR", "sn0"], ["wb", "FORMED"], ["VPB"], ["VDD"]],
     [["VSS"], ["fb"], ["fbn"], ["FORMED"], ["alive"], ["nd", "nw", "na", "regn"], ["wb"], ["rb"], ["REG"], ["VDD"]],
     [["VDD", "sp0"], ["VPB"], ["nb0", "alive"], ["nbr", "fb", "rb", "wp", "NG"], ["wb"], ["THIRD"]],
     [["VDD", "THIRD"], ["n2"], ["VSS"]],
@@ -952,6 +953,7 @@ LANES = {
     "nbr": 9.35, "REG": 21.515, "n2": 22.325, "FLOOR": 23.98, "fb": 25.54, "VSS": 26.415, "VDD": 28.875,
     "VPB": 31.37, "EMIT": 33.85, "rb": 35.415, "wb": 36.28, "nb0": 37.12, "alive": 38.85, "FORMED": 43.065,
     "wp": 45.485, "INB": 47.28, "THIRD": 50.365, "INA": 53.15, "NG": 55.02, "sp0": 63.505,
+    "ny": 72.3, "nx": 73.175,
 }
 
 
@@ -998,9 +1000,11 @@ def place_row(sheet, specs, x, y):
 
 
 def place_resistors(sheet, x, y):
-    """XRDA then XRS at one stripe pitch, which merges their urpm. Returns the end pads."""
+    """XRDA, XRS and XRBY at one stripe pitch, which merges their urpm. Returns the end pads."""
     pads = []
-    for count, length, ends in ((RDA_STRIPES, RDA_LENGTH, ("alive", "VSS")), (RS_STRIPES, RS_LENGTH, ("VDD", "sp0"))):
+    groups = ((RDA_STRIPES, RDA_LENGTH, ("alive", "VSS")), (RS_STRIPES, RS_LENGTH, ("VDD", "sp0")),
+              (BY_STRIPES, BY_LENGTH, ("nx", "ny")))
+    for count, length, ends in groups:
         heads = [stripe(sheet, x + i * NARROW_PITCH, y, NARROW_WIDTH, length) for i in range(count)]
         for i in range(count - 1):
             side = "bottom" if i % 2 == 0 else "top"

@@ -498,6 +498,9 @@ Layout
    * - bgr_amp, folded cascode
      - tops and their cascodes A B B A; the loads and the replica as a 2 by 3 common centroid facing across a channel; degeneration resistors interleaved about one centre
      - Matched currents into the fold and the output stack.
+   * - bgr_amp, compensation
+     - XCVP as one 50 by 71.65 um MIM in the free corner above the bandgap core, nz on the met4 top plate and VDD on the met3 bottom plate. XRZ as two 2.85 by 14 um stripes at the left end of the amplifier's resistor bank, joined to the top plate by a met4 riser over bare field.
+     - Capacitance from VPB or nz to ground costs supply rejection, so the bottom plate's capacitance to the substrate falls on VDD and nz reaches the capacitor away from other wiring. VPB takes the top track of the core's channel, next to VDD alone.
    * - detector
      - each 1:2 native pair as the unit between the halves of the doubled device
      - A gradient along the row moves both sides alike.

@@ -196,15 +196,20 @@ def stripe(sheet, x, y, w, l):
     return {"bottom": pads[0], "top": pads[1]}
 
 
-def mim(sheet, x, y, w, l):
-    """cap_mim_m3_1, w by l of capm. Returns stub points of the top plate (met4 then met3 pad on its left)
-    and the bottom plate (met3 on its right)."""
+def plates(sheet, x, y, w, l, reach=0.0):
+    """capm w by l with its met4 top plate, over a met3 bottom plate that reaches on to the right."""
     sheet.box("capm", x, y, x + w, y + l)
-    sheet.box("met3", x - 0.2, y - 0.2, x + w + 0.2 + 1.0, y + l + 0.2)
+    sheet.box("met3", x - 0.2, y - 0.2, x + w + 0.2 + reach, y + l + 0.2)
     sheet.box("met4", x + 0.14, y + 0.14, x + w - 0.14, y + l - 0.14)
     for cx in contact_centres(x, x + w, 0.2, 0.4, 0.14 + 0.065):
         for cy in contact_centres(y, y + l, 0.2, 0.4, 0.14 + 0.065):
             sheet.box("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+
+
+def mim(sheet, x, y, w, l):
+    """cap_mim_m3_1, w by l of capm. Returns stub points of the top plate (met4 then met3 pad on its left)
+    and the bottom plate (met3 on its right)."""
+    plates(sheet, x, y, w, l, reach=1.0)
 
     # top plate brought down beside the bottom plate
     pad_x = x - 0.2 - 1.4 - 0.19
@@ -719,16 +724,28 @@ def draw_bgr_amp(layout):
     # resistor bank
     # xrd3 and xrd4 interleave as a b b a groups about the bank's centre, and xrdt and xrdb are
     # split evenly to both ends, so all four degeneration resistors share one centroid
+    # xrz stands left of the rows, under the riser to xcvp in the free corner of the core
     order = "B B B B t t t a b b a a b b a a b b a t t t B B B B".split()
-    spec = [(1.41, 23.5)] * 26 + [(0.69, 22.5)] * 14 + [(0.69, 15)] * 4 + [(2.85, 5.5)] * 2
-    bank = Bank(sheet, 0.5, 2.08 + 23.5, spec)
+    spec = [(2.85, 14)] * 2 + [(1.41, 23.5)] * 26 + [(0.69, 22.5)] * 14 + [(0.69, 15)] * 4
+    bank = Bank(sheet, 0.5 - 2 * (2.85 + 0.38), 2.08 + 23.5, spec)
     resistors = []
     for name, ends in (("B", ("VDD", "sb")), ("t", ("VDD", "st")), ("a", ("VDD", "s3")), ("b", ("VDD", "s4"))):
-        resistors += zip(ends, bank.chain([k for k, n in enumerate(order) if n == name]))
-    resistors += zip(("VDD", "scp"), bank.chain(list(range(26, 40))))
-    resistors += zip(("vcn", "gcn"), bank.chain(list(range(40, 44))))
-    resistors += zip(("VPB", "nz"), bank.chain([44, 45]))
+        resistors += zip(ends, bank.chain([k + 2 for k, n in enumerate(order) if n == name]))
+    resistors += zip(("VDD", "scp"), bank.chain(list(range(28, 42))))
+    resistors += zip(("vcn", "gcn"), bank.chain(list(range(42, 46))))
+    vpb, nz = bank.chain([1, 0])
+    resistors.append(("VPB", vpb))
     bank.draw()
+
+    # nz straight up to met4 on its own pad
+    nx, ny = nz
+    via1_array(sheet, nx, ny, 3, 2, 0.7)
+    sheet.box("met2", nx - 1.2, ny - 0.6, nx + 1.2, ny + 0.6)
+    via2_array(sheet, nx, ny, 3, 2, 0.7)
+    sheet.box("met3", nx - 1.2, ny - 0.6, nx + 1.2, ny + 0.6)
+    for cx in (nx - 0.7, nx, nx + 0.7):
+        sheet.via3(cx, ny)
+    sheet.box("met4", nx - 1.0, ny - 0.3, nx + 1.0, ny + 0.3)
 
     # folded cascode tops and pmos cascodes
     # xmp3 halves sit either side of xmp4 (a b b a) and xmp5 halves either side of xmp6, so each
@@ -797,26 +814,18 @@ def draw_bgr_amp(layout):
     nl2 = row(sheet, "nmos", 1.1, c3_y + 0.5 + 5 * 0.7 + depth(high), high, flip=True)
     c3 = channel(sheet, c3_y, nl1["terminals"], nl2["terminals"])
 
-    # output device and compensation capacitors
+    # output device
     # xmpb1 continues the fingers of xmpout in one diffusion, so the 1/8 copy matches it
     output = ["tap",
               (15, 1, ["VDD", "VREF"] * 4 + ["VDD", "nbias"], ["VPB"] * 9),
               (7.5, 1, ["VDD", "vcn"], ["VPB"]),
               "tap"]
     c4_y = nl2["back"] + 0.2
-    c4_tracks = 6
+    c4_tracks = 5
     p1 = row(sheet, "pmos", 0.5, c4_y + 0.5 + c4_tracks * 0.7 + depth(output), output, flip=True)
-    c4 = channel(sheet, c4_y, [], p1["terminals"], extra=["nz", "VREF", "VPB", "VDD"])
+    c4 = channel(sheet, c4_y, [], p1["terminals"])
     assert c4.top <= c4_y + 0.3 + c4_tracks * 0.7 + 1e-6
-    x2 = bank.right - 1.2 - 18
-    x1 = x2 - 4.6 - 22
-    cc = mim(sheet, x1, c4.top + 0.6, 22, 22)
-    cvp = mim(sheet, x2, c4.top + 0.6, 18, 18)
-    c4.drop("nz", cc["top"])
-    c4.drop("VREF", cc["bottom"])
-    c4.drop("VPB", cvp["top"])
-    c4.drop("VDD", cvp["bottom"])
-    top = snap(max(cc["outline"][3], p1["back"]))
+    top = p1["back"]
 
     # met3 risers at the left, ports 2 um apart at the top edge
     channels = [c1, c2, c3, c4]
@@ -836,7 +845,6 @@ def draw_bgr_amp(layout):
         sheet.box("met3", x - 0.2, min(ys) - 0.2, x + 0.2, end)
         if net in AMP_PORTS:
             ports[net] = (snap(x), top)
-    assert max(slots) + 0.2 + 1.2 < cc["outline"][0]
     for ch in channels:
         ch.draw()
 
@@ -844,7 +852,8 @@ def draw_bgr_amp(layout):
     frame = sheet.cell.dbbox()
     dx, dy = snap(-frame.left), snap(-frame.bottom)
     sheet.cell.transform(db.DTrans(db.DVector(dx, dy)))
-    return sheet, {net: (snap(x + dx), snap(y + dy)) for net, (x, y) in ports.items()}
+    ports = {net: (snap(x + dx), snap(y + dy)) for net, (x, y) in ports.items()}
+    return sheet, ports, (snap(nx + dx), snap(ny + dy))
 
 
 DETECTOR_PORTS = ["VDD", "VSS", "VPB", "INA", "INB", "EMIT", "REG", "THIRD", "FLOOR"]
@@ -1133,32 +1142,56 @@ def draw_detector(layout):
     return sheet, {net: (LANES[net], top_edge) for net in DETECTOR_PORTS}
 
 
-# core ports, in track order of the top channel
-NETS = ["VSS", "VDD", "VREF", "VCORE", "VPB", "INA", "INB", "EMIT", "REG", "THIRD", "FLOOR"]
+# core ports, in track order of the top channel; vpb takes the top track, beside vdd alone
+NETS = ["VSS", "VREF", "VCORE", "INA", "INB", "EMIT", "REG", "THIRD", "FLOOR", "VDD", "VPB"]
 PORTS = ["VDD", "VSS", "VREF", "VCORE", "VPB", "INA", "INB", "EMIT", "REG"]
+
+# xcvp; unrelated met3 stays 1.34 um from capm in Magic's rules (capm.11)
+CVP_WIDTH, CVP_LENGTH = 50, 71.65
+CVP_CLEARANCE = 1.4
 
 
 def draw_core(layout):
     top = Sheet(layout, "core")
+    amp, amp_ports, nz = draw_bgr_amp(layout)
     blocks = [
         (draw_bgr_core(layout), {"VREF": "VCORE"}),
-        (draw_bgr_amp(layout), {"INP": "INB", "INN": "INA"}),
+        ((amp, amp_ports), {"INP": "INB", "INN": "INA"}),
         (draw_detector(layout), {}),
     ]
 
     # blocks side by side, bottoms aligned
-    x, height, drops = 0.0, 0.0, []
+    x, height, drops, frames = 0.0, 0.0, [], []
     for (sheet, ports), rename in blocks:
         box = sheet.cell.dbbox()
         dx, dy = snap(x - box.left), snap(-box.bottom)
         top.place(sheet, dx, dy)
-        for net, (px, py) in ports.items():
-            drops.append((rename.get(net, net), (snap(px + dx), snap(py + dy))))
+        found = [(rename.get(net, net), (snap(px + dx), snap(py + dy))) for net, (px, py) in ports.items()]
+        drops += found
+        frames.append({"offset": (dx, dy), "top": snap(box.top + dy), "ports": [p[0] for _, p in found]})
         x += box.width() + 6.0
         height = max(height, box.height())
+    channel = Channel(top, height + 2.0, NETS)
+
+    # xcvp over the empty corner above the bandgap core, between its port lanes and the amplifier's
+    # risers, with nothing under it but field
+    core_frame, amp_frame = frames[:2]
+    right = snap(min(amp_frame["ports"]) - 0.2 - CVP_CLEARANCE)
+    left, bottom = snap(right - CVP_WIDTH), snap(core_frame["top"] + 1.2)
+    assert left - CVP_CLEARANCE > max(core_frame["ports"]) + 0.3
+    assert bottom + CVP_LENGTH + 0.2 < channel.y[NETS[0]] - 1.0
+    plates(top, left, bottom, CVP_WIDTH, CVP_LENGTH)
+    channel.drop("VDD", (snap(right - 1.0), snap(bottom + CVP_LENGTH + 0.2)))
+
+    # nz on met4 from the head of xrz into the top plate
+    # a tongue of the bottom plate runs under the riser, so that the riser's fringe ends on vdd
+    # and not on the substrate
+    nx, ny = snap(nz[0] + amp_frame["offset"][0]), snap(nz[1] + amp_frame["offset"][1])
+    assert left + 1.0 < nx < right - 1.0
+    top.box("met4", nx - 0.3, ny - 0.3, nx + 0.3, bottom + 1.0)
+    top.box("met3", nx - 1.3, ny + 1.2, nx + 1.3, bottom)
 
     # one channel above every block
-    channel = Channel(top, height + 2.0, NETS)
     for net, point in drops:
         channel.drop(net, point)
     channel.draw()

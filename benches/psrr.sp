@@ -24,14 +24,15 @@ let vref_op = op1.v(vref)
 echo "vref_op = $&vref_op"
 
 * rejection and the path from vdd, at four frequencies
+* the fold nodes go by their names in the extracted core; the schematic calls them xtop.xcore.xamp.f1 and f2
 let rejection_db = -db(v(vref))
 let gate_source = v(vdd) - v(xtop.vpb)
 foreach frequency 1k 10k 100k 1meg
   meas ac vref_$frequency find vm(vref) at=$frequency
   meas ac vpb_$frequency find vm(xtop.vpb) at=$frequency
   meas ac gate_source_$frequency find vm(gate_source) at=$frequency
-  meas ac fold1_$frequency find vm(xtop.xcore.xamp.f1) at=$frequency
-  meas ac fold2_$frequency find vm(xtop.xcore.xamp.f2) at=$frequency
+  meas ac fold1_$frequency find vm(xtop.xcore.xamp_f1) at=$frequency
+  meas ac fold2_$frequency find vm(xtop.xcore.xamp_f2) at=$frequency
 end
 meas ac rejection_1k find rejection_db at=1k
 meas ac rejection_10k find rejection_db at=10k

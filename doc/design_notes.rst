@@ -622,3 +622,19 @@ Stored word read as a number
 
 A stored code given to the powerup testbench as the word 20 reached it as
 20.0 and failed. Stored words now carry their h (20h, 1fh).
+
+Wiring on VPB halved the rejection
+----------------------------------
+
+The drawn core with the new compensation gave 21.1 to 24.6 dB at 100 kHz
+against 28.3 to 31.1 dB for the schematic, with VREF/VDD about twice the
+schematic's from 1 kHz up. The rejection left by a capacitor to VDD is set
+by VPB's capacitance to ground against the first stage's transconductance,
+not by the size of that capacitor, and the wiring had added about 60 fF to
+VPB's own (32.6 fF to VSS and 9.5 fF to VREF among it). A 200 fF capacitor
+from the fold node f1 to ground now draws from the mirror's input the
+current that VPB's capacitance needs, and the mirror returns it to VPB.
+Trials with an ideal capacitor added to the extracted netlist gave, over the
+three corners and supplies, 26.2 to 37.1 dB and 54.2 to 66.3 degrees at
+200 fF, against 23.9 dB and 67.9 degrees without it at tt, 3.3 V; 300 fF
+over-cancelled at 5.5 V and left 48.6 degrees at ff_hot.

@@ -505,6 +505,7 @@ AMP_PORTS = ["VDD", "VSS", "INP", "INN", "VPB", "VREF", "THIRD", "FLOOR"]
 COLUMN = 0.29
 LEVEL = 0.6
 GAP = 0.4
+FOLD_SIDE = 9.85
 
 
 def row(sheet, kind, x, y, items, flip=False):
@@ -802,6 +803,16 @@ def draw_bgr_amp(layout):
     nc = row(sheet, "nmos", nat["right"] + 1.5, y, cascodes, flip=True)
     c2 = channel(sheet, c2_y, nb["terminals"], nat["terminals"] + nc["terminals"])
     assert c2.top <= c2_y + 0.3 + c2_tracks * 0.7 + 1e-6
+
+    # fold capacitor
+    # xcfold stands over bare field above the short natives, with its bottom plate on the first tap
+    # of the cascode row, and the f1 drop passes left of xmn9 to keep clear of the vpb drain
+    tap_x = nat["right"] + 1.5 + COLUMN / 2
+    fold = mim(sheet, tap_x - 0.7 - FOLD_SIDE, nat["back"] - 1.2 - FOLD_SIDE, FOLD_SIDE, FOLD_SIDE)
+    via2_array(sheet, *fold["bottom"], 1, 2, 0.7)
+    via1_array(sheet, *fold["bottom"], 1, 2, 0.7)
+    c2.drop("f1", fold["top"])
+    assert all(abs(point[0] - fold["top"][0]) > 1.0 for net, point in nat["terminals"] if net == "VPB")
 
     # load mirror
     # xmn5, xmn6 and replica xmn6r are a b c over c b a, one 2 x 3 common centroid across the

@@ -8,7 +8,7 @@ CORNERS       ?= tt,ss_cold,ff_hot
 JOBS          ?= 2
 COSIM_SOURCES := benches/logic/loader_cosim.sv benches/logic/nvm_model.sv $(LOADER_RTL)
 
-.PHONY: all logic layout extracted picture plots test powerup trimmed-full trimmed-mismatch crossed model-sweep signoff clean
+.PHONY: all logic layout extracted picture plots test powerup noise trimmed-full trimmed-mismatch crossed model-sweep signoff clean
 
 all: logic extracted
 
@@ -46,6 +46,11 @@ test: logic
 
 powerup: logic extracted
 	signoff sim signoff/nitstay.toml powerup --corner tt --at vdd=3.3 --at tramp=10e-6
+
+# output noise at every corner; the testbench has no row, so signoff run does not run it
+noise: extracted | $(BUILD)
+	signoff sim signoff/nitstay.toml noise --corner $(CORNERS) -j 3 --out build/signoff/noise > build/noise.txt; \
+		status=$$?; cat build/noise.txt; test $$status -eq 0 -a "$$(grep -c 'total_uv=' build/noise.txt)" -eq 3
 
 # nine temperatures from -40 to 125 C, at each corner in CORNERS
 trimmed-full: extracted | $(BUILD)

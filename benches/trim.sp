@@ -33,7 +33,9 @@ save v(vref) v(release) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
 tran 1u 345u uic
 
 * the resistor model can accept a false operating point, tens of volts off, at a large code
-* step; such a run is repeated once with gear integration, and the post fails a second one
+* step or during the supply ramp; such a run is repeated once with gear integration and steps of
+* at most 0.1 us, and the post fails a second one. At ss_cold, sample 22, gear alone fell into
+* the same state at 11 us, on the ramp
 meas tran lowest min v(vref) from=15u to=345u
 meas tran highest max v(vref) from=15u to=345u
 set sweep_runs = 1
@@ -41,7 +43,7 @@ if lowest < 0.8 or highest > 1.8
 set sweep_runs = 2
 option method=gear
 reset
-tran 1u 345u uic
+tran 1u 345u 0 0.1u uic
 end
 echo "sweep_runs = $sweep_runs"
 wrdata trim_wave.txt v(vref) v(release) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)

@@ -35,7 +35,8 @@ BLOCK_LINE = re.compile(r"^block_at (\S+) (\S+) = (\S+) (\S+)$", re.MULTILINE)
 # core transients: power-up to the first supply, release at 15 us, then a code or a supply each step
 RAMP_END = 10e-6
 RELEASE_AT = 15e-6
-FIRST_END = 24e-6
+# the core forms 28 us into the run at 1.8 V, ss_cold, and at 24 us the fit once read VREF 94 mV short
+FIRST_END = 45e-6
 CODE_TIME = 6e-6
 SUPPLY_RAMP = 2e-6
 SUPPLY_TIME = 10e-6

@@ -638,3 +638,21 @@ Trials with an ideal capacitor added to the extracted netlist gave, over the
 three corners and supplies, 26.2 to 37.1 dB and 54.2 to 66.3 degrees at
 200 fF, against 23.9 dB and 67.9 degrees without it at tt, 3.3 V; 300 fF
 over-cancelled at 5.5 V and left 48.6 degrees at ff_hot.
+
+Model fit before the core formed
+--------------------------------
+
+With the slower start-up of the bypass resistor, the core forms about 28 us
+into the model testbench's runs at 1.8 V, ss_cold, and the fit read VREF at
+24 us, 94 mV short, which put model_agreement at 196.7 mV. The run with
+0.25 us steps caught VREF still moving, but the retry with 0.1 us steps
+caught it moving by less than 0.5 mV in 0.5 us and passed it. The first step
+of every schedule now lasts 45 us, and the same corner gives 1.45 mV.
+
+Trim run on a false solution during the ramp
+--------------------------------------------
+
+One trim run (ss_cold, sample 22, extracted core) jumped to VREF = -9 V at
+11 us on the supply ramp and ended at 2.90 V, and its repeat with gear
+integration did the same. The repeat now also limits the step to 0.1 us, and
+that run then reads 1.10 V at code 00H.

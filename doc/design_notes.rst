@@ -655,4 +655,4 @@ Trim run on a false solution during the ramp
 One trim run (ss_cold, sample 22, extracted core) jumped to VREF = -9 V at
 11 us on the supply ramp and ended at 2.90 V, and its repeat with gear
 integration did the same. The repeat now also limits the step to 0.1 us, and
-that run then reads 1.10 V at code 00H.
+that run then reads 1.10 V at code 20H, the first of its sweep.

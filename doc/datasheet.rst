@@ -5,8 +5,9 @@ nitstay
 
 nitstay is a bandgap reference IP for microcontrollers that run directly
 from a 1.8 to 5.5 V supply over -40 to 125 C. A Kuijk core of substrate
-PNPs at 1:8 is regulated by a two-stage Miller amplifier whose PMOS output
-drives VREF. A wide-range start-up forms the core from 1.55 V. A
+PNPs at 1:8 is regulated by a two-stage amplifier whose PMOS output drives
+VREF and whose dominant capacitor is referenced to VDD, so that VREF holds
+still while the supply moves. A wide-range start-up forms the core from 1.55 V. A
 power-on-reset comparator holds RSTB low until the supply is above its
 threshold and the core has formed, whatever the order of VDD and the logic
 supply VDDL. A 6-bit ladder across the core's PTAT resistor trims VREF, and
@@ -533,8 +534,11 @@ Simulation caveats
   drift differs from silicon's. The real-number model carries the kit's
   coefficient as a stated term that is zero for agreement with the
   transistors (Real-number model).
-- Noise is not simulated: ngspice's devices are silent in transient, and no
-  figure here includes it.
+- ngspice's devices are silent in transient, so no transient figure here
+  includes noise. The noise figures come from ``.noise`` at the operating
+  point, in which res_xhigh_po is nearly silent: the noise testbench gives
+  the bandgap core's resistors and the conducting trim branch noisy twins,
+  and the amplifier's, start-up's and reset's resistors stay silent.
 - The core is extracted with capacitance only (no wire resistance), and its
   couplings under 1 fF are moved to ground. The reset and trim blocks are
   schematics with estimated wire loads.

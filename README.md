@@ -1,6 +1,6 @@
 # nitstay
 
-nitstay is a 1.21 V bandgap reference IP on SKY130 for microcontrollers that run directly from a 1.8 to 5.5 V supply over -40 to 125 C. A Kuijk core of substrate PNPs at 1:8 is regulated by a two-stage Miller amplifier whose PMOS output drives VREF. A wide-range start-up forms the core from 1.55 V, a power-on-reset comparator holds RSTB low until the supply and the core are up, and a 6-bit trim ladder across the core's PTAT resistor takes a two's complement code that a small SystemVerilog loader copies from the non-volatile memory after reset. The main figure is VREF within 2 % of 1.21 V after one trim at 27 C and 3.3 V.
+nitstay is a 1.21 V bandgap reference IP on SKY130 for microcontrollers that run directly from a 1.8 to 5.5 V supply over -40 to 125 C. A Kuijk core of substrate PNPs at 1:8 is regulated by a two-stage amplifier whose PMOS output drives VREF and whose dominant capacitor is referenced to VDD, so that VREF holds still while the supply moves. A wide-range start-up forms the core from 1.55 V, a power-on-reset comparator holds RSTB low until the supply and the core are up, and a 6-bit trim ladder across the core's PTAT resistor takes a two's complement code that a small SystemVerilog loader copies from the non-volatile memory after reset. The main figure is VREF within 2 % of 1.21 V after one trim at 27 C and 3.3 V.
 
 Every block is transistors. The core cell (amplifier, start-up, bandgap core and regulation detector) is drawn and simulated as extracted; the reset and trim blocks are simulated as schematics with estimated wire loads.
 

@@ -37,7 +37,8 @@ RAMP_END = 10e-6
 RELEASE_AT = 15e-6
 # the core forms 28 us into the run at 1.8 V, ss_cold, and at 24 us the fit once read VREF 94 mV short
 FIRST_END = 45e-6
-CODE_TIME = 6e-6
+# a step to code 20h at 5.5 V, tt, still rang by 0.7 mV after 6 us with the compensation to vdd
+CODE_TIME = 10e-6
 SUPPLY_RAMP = 2e-6
 SUPPLY_TIME = 10e-6
 EDGE = 20e-9
@@ -224,7 +225,7 @@ def pair_at_core(block, celsius, ina):
 
 
 def timeline(steps):
-    """Start and end of each step: the first holds through power-up and release, a code 6 us, a new supply 10 us."""
+    """Start and end of each step: the first holds through power-up and release, a code and a new supply 10 us each."""
     spans = [(0.0, FIRST_END)]
     for previous, step in zip(steps, steps[1:]):
         start = spans[-1][1]

@@ -9,7 +9,8 @@ TRIM_VDD = 3.3
 TARGET = 1.219
 
 FIRST_CODES = (16, -16)
-START = 45e-6
+# RSTB rose at 39.5 us at ss, 27 C, just late for codes from 45 us, once the start-up formed in 20 us
+START = 55e-6
 HOLD = 5e-6
 SAMPLE_BEFORE = 0.5e-6
 EDGE = 20e-9

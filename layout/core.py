@@ -726,15 +726,17 @@ def draw_bgr_amp(layout):
     # xrd3 and xrd4 interleave as a b b a groups about the bank's centre, and xrdt and xrdb are
     # split evenly to both ends, so all four degeneration resistors share one centroid
     # xrz stands left of the rows, under the riser to xcvp in the free corner of the core
+    # xrz is four 12.5 um stripes because two of 25 um would hang below the bank. The added pair
+    # stands on the far left, and vpb and nz keep their heads on the inner pair
     order = "B B B B t t t a b b a a b b a a b b a t t t B B B B".split()
-    spec = [(2.85, 14)] * 2 + [(1.41, 23.5)] * 26 + [(0.69, 22.5)] * 14 + [(0.69, 15)] * 4
-    bank = Bank(sheet, 0.5 - 2 * (2.85 + 0.38), 2.08 + 23.5, spec)
+    spec = [(2.85, 12.5)] * 4 + [(1.41, 23.5)] * 26 + [(0.69, 22.5)] * 14 + [(0.69, 15)] * 4
+    bank = Bank(sheet, 0.5 - 4 * (2.85 + 0.38), 2.08 + 23.5, spec)
     resistors = []
     for name, ends in (("B", ("VDD", "sb")), ("t", ("VDD", "st")), ("a", ("VDD", "s3")), ("b", ("VDD", "s4"))):
-        resistors += zip(ends, bank.chain([k + 2 for k, n in enumerate(order) if n == name]))
-    resistors += zip(("VDD", "scp"), bank.chain(list(range(28, 42))))
-    resistors += zip(("vcn", "gcn"), bank.chain(list(range(42, 46))))
-    vpb, nz = bank.chain([1, 0])
+        resistors += zip(ends, bank.chain([k + 4 for k, n in enumerate(order) if n == name]))
+    resistors += zip(("VDD", "scp"), bank.chain(list(range(30, 44))))
+    resistors += zip(("vcn", "gcn"), bank.chain(list(range(44, 48))))
+    vpb, nz = bank.chain([3, 0, 1, 2])
     resistors.append(("VPB", vpb))
     bank.draw()
 

@@ -30,7 +30,9 @@ Rt5 b5 t5 1k
 
 .control
 save v(vref) v(release) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
-tran 1u 345u uic
+* steps of at most 0.5 us, because VREF still rings 4 us after the weight-32 switch turns, and a code
+* read between steps of 2.2 us came out 0.7 mV off (ss_cold, sample 10); the run took no longer
+tran 1u 345u 0 0.5u uic
 
 * the resistor model can accept a false operating point, tens of volts off, at a large code
 * step or during the supply ramp; such a run is repeated once with gear integration and steps of

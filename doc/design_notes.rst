@@ -656,3 +656,21 @@ One trim run (ss_cold, sample 22, extracted core) jumped to VREF = -9 V at
 11 us on the supply ramp and ended at 2.90 V, and its repeat with gear
 integration did the same. The repeat now also limits the step to 0.1 us, and
 that run then reads 1.10 V at code 20H, the first of its sweep.
+
+Code steps that ring
+--------------------
+
+The first clean-clone run with the fold capacitor missed trim_step_min and
+trim_step_max at ss_cold (0.108 and 0.391 % at 3 sigma). A code step kicks
+EMIT and INB for some 40 ns, the input pair swings fully for that time, and
+its tail current lands on the 7.2 pF at VPB: a 6 mV step of VPB moved VREF
+by 3.9 % for one code (ss, 27 C, 3.3 V, sample 5, extracted core), and
+VREF then rang with a period of about 3 us. With the Miller capacitor the
+same charge had moved VREF directly and settled without ringing. The zero
+resistor went from 20 to 35 kohm, which raised the worst phase margin from
+55.9 to 62.5 degrees with the rejection unchanged, and the trim testbench
+now takes steps of at most 0.5 us, because a code read between steps of
+2.2 us while VREF still rang came out 0.7 mV off; the 30 samples at ss_cold
+then gave 0.201 and 0.291 %. The same ringing held VREF 0.7 mV off after
+6 us in the model testbench, whose codes now last 10 us, and RSTB rose 8 ns
+too late for the trim search at ss, 27 C, whose codes now start at 55 us.

@@ -133,11 +133,12 @@ Electrical characteristics
 --------------------------
 
 Figures come from one run of ``.ci/run`` on a clean clone of revision
-ccbb7f8, with the drawn core's extracted netlist and the reset and trim blocks
+a395303, with the drawn core's extracted netlist and the reset and trim blocks
 as schematics (signoff's own table calls these rows "on the schematic",
-because not every block is drawn). Minimum and maximum are over the
-corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples
-(3 sigma about the mean) where the row is marked so; typical is tt.
+because not every block is drawn), and the noise figures from ``make noise``
+in the same run. Minimum and maximum are over the corners tt, ss_cold and
+ff_hot, and over 30 fixed-seed mismatch samples (3 sigma about the mean)
+where the row is marked so; typical is tt.
 
 .. list-table::
    :header-rows: 1
@@ -152,45 +153,63 @@ corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples
    * - VREF error after trim, from 1.21 V
      - trimmed at 27 C, 3.3 V; 1.8 to 5.5 V, -40 to 125 C
      -
-     - 0.876
-     - 0.876
+     - 0.863
+     - 0.863
      - %
    * - VREF error after power-up with the stored code
      - ramps of 10 and 300 us to 1.8 and 5.5 V, loader in the loop
      -
      - 0.81
-     - 0.88
+     - 0.87
      - %
    * - VREF drift after trim (stretch)
      - 3.3 V, box method, tt
      -
-     - 27.2
+     - 27.7
      -
      - ppm/C
    * - VREF at code 00H
      - 27 C, 3.3 V, 3 sigma
-     - 1.1819
-     - 1.206
-     - 1.2293
+     - 1.171
+     - 1.205
+     - 1.239
      - V
    * - Line regulation
      - 1.8 to 5.5 V, DC
      -
-     - 0.80
-     - 1.17
+     - 0.79
+     - 1.16
      - mV
    * - Regulation at low supply
      - 1.8 down to 1.55 V, DC
      -
-     - 0.35
-     - 0.53
+     - 0.33
+     - 0.52
      - mV
-   * - Supply rejection (stretch, unmet)
-     - 100 kHz, code 00H
-     - 6.3
-     - 8.2
+   * - Supply rejection
+     - 100 kHz, code 00H, 1.8, 3.3 and 5.5 V
+     - 26.9
+     - 33.9
      -
      - dB
+   * - Supply rejection (stretch, unmet)
+     - 100 kHz, code 00H, each corner's own supply
+     - 30.7
+     - 33.9
+     -
+     - dB
+   * - VREF noise density
+     - 10 Hz / 1 kHz / 100 kHz, code 00H
+     -
+     - 16.1 / 1.73 / 0.66
+     - 16.1 / 1.73 / 0.71
+     - uV/rtHz
+   * - VREF noise
+     - 10 Hz to 100 kHz, code 00H
+     -
+     - 254
+     - 263
+     - uV rms
    * - Supply current
      - 3.3 V, 27 C
      -
@@ -199,64 +218,76 @@ corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples
      - uA
    * - Loop phase margin
      - 1.8, 3.3 and 5.5 V, VREF with 2 pF and 1 Mohm
-     - 71.5
-     - 72.5
+     - 62.5
+     - 64.2
      -
      - deg
    * - Trim step
      - 27 C, 3.3 V, 3 sigma
-     - 0.208
+     - 0.201
      - 0.24
-     - 0.276
+     - 0.291
      - %
    * - Trim range from code 00H
      - up to 1FH / down to 20H, 3 sigma
-     - 7.21 / 7.52
+     - 7.23 / 7.55
      -
      -
      - %
    * - Rising reset threshold
      - VDD at 1 mV/us, 3 sigma
-     - 1.593
+     - 1.595
      -
-     - 1.743
+     - 1.727
      - V
    * - Reset hysteresis
      - VDD at 1 mV/us, 3 sigma
-     - 92.1
+     - 91.4
      -
-     - 105.3
+     - 101.8
      - mV
    * - Reset hysteresis with a code loaded
      - 1FH / 20H, VDD at 4 mV/us
-     - 40.9 / 48.1
+     - 35.4 / 39.4
      -
-     - 117.3 / 113.2
+     - 108.5 / 107.3
      - mV
    * - Start-up from the zero-current state
-     - 1.55 and 5.5 V
+     - 1.55, 2.5, 3.3 and 5.5 V
      -
-     - 6.3
-     - 8.8
+     - 12.0
+     - 21.9
      - us
    * - Start-up with 3-sigma amplifier offset
      - 1.8 V, either sign
      -
      -
-     - 7.7
+     - 17.1
      - us
    * - VREF settling
      - 100 us after VDD crosses 1.8 V, against the final trimmed value
      -
      -
-     - 0.97
+     - 0.093
+     - %
+   * - VREF settling with code 1FH or 20H stored
+     - 300 us ramp to 5.5 V, as above
+     -
+     -
+     - 0.153
      - %
    * - VREF error when RSTB rises
      - against VREF settled at code 00H
      -
      -
-     - 0.37
+     - 0.057
      - %
+   * - VREF peak before RSTB first rises
+     - 10 us ramp to 5.5 V / 300 us ramps
+     -
+     - 2.68 / 1.24
+     - 2.78 / 1.34
+     - V
    * - Start-up path current in steady state
      - 1.8 and 5.5 V
      -
@@ -267,14 +298,71 @@ corners tt, ss_cold and ff_hot, and over 30 fixed-seed mismatch samples
      - VDDL before, with and after VDD
      -
      -
-     - 0.052
+     - 0.053
      - V
    * - Model against transistors, VREF
      - 24 points of supply, temperature and code per corner (model)
      -
      -
-     - 1.66
+     - 1.58
      - mV
+
+Supply rejection and noise
+--------------------------
+
+The amplifier's dominant capacitor, XCVP (7.2 pF), sits between VPB and VDD
+through XRZ (35 kohm), and no capacitor joins VPB to VREF. Above the loop's
+dominant pole VPB therefore follows VDD, and MPOUT's gate-source voltage holds
+its value while the supply moves. What is left is set by VPB's own
+capacitance to ground, about 120 fF with its wiring, which draws a current as
+VPB follows VDD. XCFOLD (200 fF) from the fold node f1 to ground draws a like
+current from the load mirror's input, and the mirror returns it to VPB. XRZ
+places a zero near 0.6 MHz that returns the phase the output pole takes.
+
+VREF/VDD at code 00H, from the psrr testbench in the run named above
+(extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - 1 kHz
+     - 10 kHz
+     - 100 kHz
+   * - tt
+     - 1.8 / 3.3 / 5.5 V
+     - 64.4 / 79.9 / 59.0 dB
+     - 48.6 / 62.4 / 59.1 dB
+     - 27.7 / 33.9 / 34.4 dB
+   * - ss_cold
+     - 1.8 / 3.3 / 5.5 V
+     - 62.0 / 74.5 / 61.3 dB
+     - 56.7 / 54.9 / 56.5 dB
+     - 30.7 / 30.8 / 31.3 dB
+   * - ff_hot
+     - 1.8 / 3.3 / 5.5 V
+     - 68.6 / 77.5 / 56.0 dB
+     - 48.3 / 65.6 / 53.1 dB
+     - 26.9 / 36.5 / 33.8 dB
+
+On a supply ramp VREF carries the slope times the rejection's time
+constant, VREF/VDD at 100 kHz divided by 2 pi 100 kHz: 72 ns at the worst
+point (ff_hot, 1.8 V), so that the 300 us ramp to 5.5 V moves VREF by about
+1.3 mV and a 100 mV/us ramp by about 7 mV. On the brown-out testbench's
+100 mV/us fall from 3.3 V, VREF moves by 0.67 % at most, in the first
+1.5 us of the fall, and by 0.51 % at most during the rest of it.
+
+The noise testbench (``benches/noise.sp``) runs ``.noise`` at code 00H from
+the operating point of a transient, at each corner's own supply. The kit's
+res_xhigh_po body is nearly silent in ngspice's ``.noise``, so the testbench
+puts an ordinary resistor of the same value across RA, RB, R1 and the
+conducting trim branch, with its conductance cancelled by a noiseless VCCS.
+The amplifier's, start-up's and reset's resistors stay silent, so the
+figures are low by their share. Below 1 kHz the input pair's flicker noise
+dominates, and the 10 Hz density moved between 7 and 24 uV/rtHz between two
+revisions that differed only in the zero resistor (``make noise``, extracted
+core); the figures in the table above are those of revision a395303.
 
 Power-up and reset
 ------------------
@@ -292,7 +380,7 @@ Whatever the order of the supplies, RSTB stays low until both are up: with
 VDDL absent (below about 0.8 V) the hold is held off, the trim block keeps
 its switches at code 00H from the VDD side, and a VDDL that arrives after
 VDD gives the loader a reset of its own. Before its first rise RSTB peaks
-at 0.052 V at most, with VDDL before, with and after VDD.
+at 0.053 V at most, with VDDL before, with and after VDD.
 
 .. list-table::
    :header-rows: 1
@@ -303,11 +391,11 @@ at 0.052 V at most, with VDDL before, with and after VDD.
      - Source
    * - RSTB rises
      - 10 us ramp from 0 V to 1.8 to 5.5 V
-     - 24 to 33 us after the ramp starts
+     - 26 to 46 us after the ramp starts
      - powerup, every corner
    * - RSTB rises
      - 300 us ramp to 1.8 or 5.5 V
-     - at VDD = 1.67 to 1.96 V
+     - at VDD = 1.67 to 2.19 V
      - powerup, every corner
    * - code latched
      - after RSTB rises, 1 MHz clock
@@ -315,12 +403,18 @@ at 0.052 V at most, with VDDL before, with and after VDD.
      - logic testbench and powerup
    * - VREF within 1 % of its trimmed value
      - after VDD crosses 1.8 V, 300 us ramp to 5.5 V
-     - 100 us (0.97 % left at ss_cold)
+     - 100 us (0.093 % left at ss_cold, 0.153 % with code 1FH at ff_hot)
      - powerup
    * - RSTB falls
      - VDD falling at 4 mV/us, code 00H
      - about 1.58 V
      - por, brownout
+
+Before the loop takes over, VREF follows the supply while the start-up pulls
+VPB down against the compensation capacitor: on the 10 us ramp to 5.5 V it
+peaks at 2.78 V (ss_cold), 2.68 V (tt) and 2.58 V (ff_hot) before RSTB first
+rises, and on the 300 us ramps at 1.34 V at most. RSTB is low meanwhile. The
+goal of 1.5 V is not met on the fast ramps (powerup testbench, vref_peak_v).
 
 Reset conditions
 ~~~~~~~~~~~~~~~~
@@ -500,15 +594,18 @@ Layout
      - tops and their cascodes A B B A; the loads and the replica as a 2 by 3 common centroid facing across a channel; degeneration resistors interleaved about one centre
      - Matched currents into the fold and the output stack.
    * - bgr_amp, compensation
-     - XCVP as one 50 by 71.65 um MIM in the free corner above the bandgap core, nz on the met4 top plate and VDD on the met3 bottom plate. XRZ as two 2.85 by 14 um stripes at the left end of the amplifier's resistor bank, joined to the top plate by a met4 riser over bare field.
-     - Capacitance from VPB or nz to ground costs supply rejection, so the bottom plate's capacitance to the substrate falls on VDD and nz reaches the capacitor away from other wiring. VPB takes the top track of the core's channel, next to VDD alone.
+     - XCVP as one 50 by 71.65 um MIM in the free corner above the bandgap core, nz on the met4 top plate and VDD on the met3 bottom plate. XRZ as four 2.85 by 12.5 um stripes at the left end of the amplifier's resistor bank, joined to the top plate by a met4 riser over bare field. XCFOLD as a 9.85 um square MIM over empty field beside the native devices, f1 on its top plate and VSS on its bottom plate.
+     - Capacitance from VPB or nz to ground costs supply rejection, so the bottom plate's capacitance to the substrate falls on VDD and nz reaches the capacitor away from other wiring. VPB takes the top track of the core's channel, next to VDD alone. XCFOLD's drop to f1 stays clear of VPB and VDD.
+   * - start-up bypass
+     - XRBY as two 0.35 by 45 um stripes beside XRS, in the detector block's resistor group
+     - One more pair of narrow stripes at the group's pitch.
    * - detector
      - each 1:2 native pair as the unit between the halves of the doubled device
      - A gradient along the row moves both sides alike.
 
 Magic extracts the layout with capacitance only, and ``make extracted`` joins the series resistor stripes and the parallel transistor fingers of its netlist into one instance each (``nitstay/merge.py``), as the schematic lists them, because every kit device costs time at each step of a transient: with the 32 resistor units of the bandgap core as separate instances, one trim testbench run at tt took 59 s against 34 s (schematic core, one-off runs). Couplings under 1 fF are moved to ground on both of their nets, which keeps each net's total and took 8 % off a trim testbench run at tt (one-off runs side by side). The joined netlist, ``build/layout/core.spice``, is what every testbench simulates in place of the core's schematic (``signoff/nitstay.toml``), and what ``signoff/core.toml`` holds to the drawn core's own row. A planted fault (``tests/cases/fault_layout_r1_joint.patch``) cuts the bridge between the two R1 stripes, and LVS must refuse it.
 
-The figures below are signoff's, from ``signoff/core.toml`` in the run of revision ccbb7f8.
+The figures below are signoff's, from ``signoff/core.toml`` in the run of revision a395303.
 
 .. list-table::
    :header-rows: 1
@@ -516,11 +613,11 @@ The figures below are signoff's, from ``signoff/core.toml`` in the run of revisi
    * - Figure
      - Value
    * - Core area (bounding box, ``core.area_um2``)
-     - 38698 um2 (269.5 by 143.6 um)
+     - 38994 um2 (275.9 by 141.4 um)
    * - Wiring capacitance of the joined netlist (``core.wiring_fF``)
-     - 1498 fF, against 1469 fF in Magic's netlist (a coupling moved to ground counts on both nets)
+     - 1780 fF (a coupling moved to ground counts on both nets), of which about 320 fF is Magic's count of the MIM top plates' overlap with their own bottom plates, on top of the devices
    * - Devices after joining
-     - 116, as in the schematic
+     - 117, as in the schematic
 
 .. image:: core_layout.png
 
@@ -577,3 +674,7 @@ VREF against the trim code at 27 C and 3.3 V, 30 mismatch samples at tt.
 
 RSTB against VDD on the reset testbench's slow ramps at tt, one mismatch
 sample.
+
+.. image:: plots/supply_rejection.png
+
+VREF/VDD at code 00H against frequency, at each corner's own supply.

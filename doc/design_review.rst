@@ -253,11 +253,90 @@ V1 to V6 from the review of the revised plan.
        n VT ln 8 held REG low to 1.72 V at sf, -40 C (crossed corners).
      - por_rising at ss_cold, 3 sigma; release_after_core
 
+Review of the signed-off build
+------------------------------
+
+The build that first signed off was read again as netlists and waveforms and
+run against the review's own supply waveforms. Cases H10 to H15 came from that
+reading and W1 to W5 from the review of the revised plan. The figures below
+come from the clean-clone run of revision a395303 (extracted core, reset and
+trim as schematics) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H10
+     - VREF/VDD rose 20 dB a decade from 0.0039 at 1 kHz to 0.39 at
+       100 kHz, so VREF carried a ramp's slope times 0.5 to 0.64 us, and
+       code 20H missed startup_settling on the 300 us ramp to 5.5 V
+       (1.049 %).
+     - serious
+     - The dominant capacitor (7.2 pF through 35 kohm) sits between VPB and
+       VDD, with no capacitor from VPB to VREF, and 200 fF from the fold
+       node f1 to ground returns the current of VPB's own capacitance. The
+       start-up bypass got a 500 kohm resistor, because the unlimited
+       bypass left the core cycling for 40 us at 3.3 V, ss_cold. Now 26.9
+       to 36.5 dB at 100 kHz, 62.5 degrees of phase margin at worst, and
+       0.153 % of settling with either code.
+     - supply_rejection (psrr at every corner, 1.8, 3.3 and 5.5 V),
+       startup_settling_codes, phase_margin, startup_zero_state_mid
+   * - H11
+     - On the dip from 3.3 to 1.45 V in 2 us VREF fell to 0.18 V with RSTB
+       high.
+     - serious
+     - The fall no longer couples VREF down through the compensation. In
+       the brown-out runs VREF stays within 0.67 % on the 100 mV/us fall
+       with RSTB high. REG's fail-safe test and the validity rows over the
+       whole waveform are not built yet.
+     - signoff/pending (reset_validity)
+   * - H12
+     - Hysteresis with code 1FH shrank to 15 mV at 125 C, VDD at 0.65 mV/us.
+     - serious
+     - Not built yet; the rows at 4 mV/us read 35.4 mV at worst.
+     - signoff/pending (reset_validity)
+   * - H13, H14
+     - RSTB stayed at a dipped VDDL for 20 us, the VDDL-present detector
+       trips at 0.8 to 1.0 V, and RSTB has no pull-down of its own.
+     - serious, minor
+     - Not built yet.
+     - signoff/pending (reset_validity)
+   * - H15
+     - Before the loop takes over VREF follows VDD, 2.44 V at ss_cold on
+       the 10 us ramp to 5.5 V.
+     - minor
+     - The peak is printed (vref_peak_v) and stated in the datasheet. It is
+       now 2.78 V there and 1.34 V at most on the 300 us ramps, because
+       the start-up pulls VPB down against the compensation capacitor
+       while VDD still ramps. The goal of 1.5 V is not met on the fast
+       ramps; a larger bypass resistor lowers the peak (2.31 V at
+       750 kohm, schematic) but slows the start-up at 1.55 V to 26 us.
+     - powerup (vref_peak_v), signoff/pending (vref_peak)
+   * - W2
+     - A rejection of 38 dB would leave VREF 1.65 % low on the testbench's
+       0.93 V/us falls for 3.9 us.
+     - serious
+     - 24 dB is gated (a ramp time constant of 0.1 us), 35 dB stays the
+       stretch goal, and the 0.93 V/us falls are left to the collapse
+       tier of the validity rows. The worst point now gives 72 ns.
+     - supply_rejection, psrr (stretch, 30.7 dB at ss_cold)
+   * - W5
+     - The CI budget did not close with everything added.
+     - serious
+     - Measured on each clean-clone run; the README gives the CPU minutes
+       by testbench.
+     - README, CI time
+
 Crossed corners
 ---------------
 
 The short testbenches of each block (startup, line, loop, por and trim) were
-run once, nominal and outside CI, at the crossings of
+run once, before the compensation to VDD, nominal and outside CI, at the crossings of
 ``corners/crossed.toml`` that the specification's ranges allow, with
 ``make crossed`` on revision 72eb338 (schematic). Every crossing completed.
 The reset testbench was run again at all eight crossings (``signoff sim

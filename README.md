@@ -23,61 +23,67 @@ The datasheet, `doc/datasheet.rst`, describes the blocks, pins, electrical chara
 
 ## Results
 
-Every figure below is the worst over the corners tt, ss_cold and ff_hot, from one run of `.ci/run` on a clean clone of revision ccbb7f8 (later revisions change only documents and the curves). The view says what was simulated: extracted means the drawn core's extracted netlist with the reset and trim blocks as schematics (signoff's own table says "on the schematic" for these rows, because not every block is drawn), core alone means the extracted core with its real loads in `signoff/core.toml`, model means the real-number model against the transistors, and logic and flow mean the loader's RTL and its routed layout. Mismatch rows are judged over 30 fixed-seed samples, and their figure is the worse of mean minus and mean plus 3 sigma. Rows marked own are the project's, in `signoff/nitstay.toml`; the others are locked in `signoff/nitstay.limits.toml` and `signoff/core.limits.toml`. The stretch rows gate nothing.
+Every figure below is the worst over the corners tt, ss_cold and ff_hot, from one run of `.ci/run` on a clean clone of revision a395303 (later revisions change only documents and the curves). The view says what was simulated: extracted means the drawn core's extracted netlist with the reset and trim blocks as schematics (signoff's own table says "on the schematic" for these rows, because not every block is drawn), core alone means the extracted core with its real loads in `signoff/core.toml`, model means the real-number model against the transistors, and logic and flow mean the loader's RTL and its routed layout. Mismatch rows are judged over 30 fixed-seed samples, and their figure is the worse of mean minus and mean plus 3 sigma. Rows marked own are the project's, in `signoff/nitstay.toml`; the others are locked in `signoff/nitstay.limits.toml` and `signoff/core.limits.toml`. The stretch rows gate nothing.
 
 | Row | Limit | Worst figure | Where | Testbench | View | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at most 2 % | 0.878 % | tt, 300 us ramp to 5.5 V | powerup | extracted | met |
-| function | at most 2 % | 0.878 % | tt, 300 us ramp to 5.5 V | powerup | extracted | met |
-| vref_trimmed | at most 2 % | 0.876 % | tt | trimmed | extracted | met |
-| drift (stretch) | at most 40 ppm/C | 27.2 ppm/C | tt, 3.3 V | trimmed | extracted | met |
-| startup_settling | at most 1 % | 0.966 % | ss_cold, 300 us ramp to 5.5 V | powerup | extracted | met |
-| release_after_core | at most 1 % | 0.366 % | ss_cold, 300 us ramp to 1.8 V | powerup | extracted | met |
+| function_tt | at most 2 % | 0.867 % | tt, 300 us ramp to 5.5 V | powerup | extracted | met |
+| function | at most 2 % | 0.867 % | tt, 300 us ramp to 5.5 V | powerup | extracted | met |
+| vref_trimmed | at most 2 % | 0.863 % | tt | trimmed | extracted | met |
+| drift (stretch) | at most 40 ppm/C | 27.7 ppm/C | tt, 3.3 V | trimmed | extracted | met |
+| startup_settling | at most 1 % | 0.093 % | ss_cold, 300 us ramp to 5.5 V | powerup | extracted | met |
+| startup_settling_codes (own) | at most 1 % | 0.153 % | ff_hot, code 1FH, 300 us ramp to 5.5 V | powerup | extracted | met |
+| release_after_core | at most 1 % | 0.057 % | ss_cold, 10 us ramp to 5.5 V | powerup | extracted | met |
 | startup_off | at most 5 nA | 0.036 nA | ff_hot, 5.5 V | powerup | extracted | met |
-| startup_zero_state | at most 30 us | 8.85 us | ss_cold, 1.55 V | startup | extracted | met |
-| startup_offset (own) | at most 30 us | 7.75 us | ss_cold, 1.8 V, 2.3 mV offset | offset | extracted | met |
+| startup_zero_state | at most 30 us | 21.9 us | ss_cold, 1.55 V | startup | extracted | met |
+| startup_zero_state_mid (own) | at most 30 us | 15.1 us | ss_cold, 2.5 V | startup | extracted | met |
+| startup_offset (own) | at most 30 us | 17.1 us | ss_cold, 1.8 V, 2.3 mV offset | offset | extracted | met |
 | supply_current | at most 40 uA | 21.1 uA | tt, 3.3 V | powerup | extracted | met |
-| line_regulation | at most 6 mV | 1.17 mV | ff_hot | line | extracted | met |
-| regulation_1v55 | at most 6 mV | 0.53 mV | ss_cold | line | extracted | met |
-| phase_margin | at least 50 deg | 71.5 deg | ff_hot, 5.5 V | loop | extracted | met |
-| phase_margin (core) | at least 50 deg | 71.5 deg | ff_hot, 5.5 V | loop | core alone | met |
-| psrr (stretch) | at least 35 dB | 6.35 dB | ss_cold | psrr | extracted | unmet |
-| vref_untrimmed | 1.1616 to 1.2584 V | 1.182 to 1.229 V | ff_hot and ss_cold, 3 sigma | trim | extracted | met |
-| trim_step_min | at least 0.17 % | 0.208 % | ss_cold, 3 sigma | trim | extracted | met |
-| trim_step_max | at most 0.30 % | 0.276 % | tt, 3 sigma | trim | extracted | met |
-| trim_range_up | at least 5 % | 7.21 % | tt, 3 sigma | trim | extracted | met |
-| trim_range_down | at least 5 % | 7.52 % | ss_cold, 3 sigma | trim | extracted | met |
-| por_rising | 1.55 to 1.78 V | 1.593 to 1.743 V | ff_hot and ss_cold, 3 sigma | por | extracted | met |
-| por_hysteresis | 30 to 120 mV | 92.1 to 105.3 mV | ff_hot and ss_cold, 3 sigma | por | extracted | met |
-| brownout_hysteresis_1f (own) | 30 to 120 mV | 40.9 to 117.3 mV | ff_hot and ss_cold | brownout | extracted | met |
-| brownout_hysteresis_20 (own) | 30 to 120 mV | 48.1 to 113.2 mV | ss_cold and ff_hot | brownout | extracted | met |
-| brownout_release (own) | at most 1 % | 0.217 % | ss_cold | brownout | extracted | met |
+| line_regulation | at most 6 mV | 1.16 mV | ff_hot | line | extracted | met |
+| regulation_1v55 | at most 6 mV | 0.52 mV | ss_cold | line | extracted | met |
+| phase_margin | at least 50 deg | 62.5 deg | ff_hot, 5.5 V | loop | extracted | met |
+| phase_margin (core) | at least 50 deg | 62.5 deg | ff_hot, 5.5 V | loop | core alone | met |
+| supply_rejection (own) | at least 24 dB | 26.9 dB | ff_hot, 1.8 V | psrr | extracted | met |
+| psrr (stretch) | at least 35 dB | 30.7 dB | ss_cold | psrr | extracted | unmet |
+| vref_untrimmed | 1.1616 to 1.2584 V | 1.171 to 1.239 V | ff_hot and ss_cold, 3 sigma | trim | extracted | met |
+| trim_step_min | at least 0.17 % | 0.201 % | ss_cold, 3 sigma | trim | extracted | met |
+| trim_step_max | at most 0.30 % | 0.291 % | ss_cold, 3 sigma | trim | extracted | met |
+| trim_range_up | at least 5 % | 7.23 % | ss_cold, 3 sigma | trim | extracted | met |
+| trim_range_down | at least 5 % | 7.55 % | ss_cold, 3 sigma | trim | extracted | met |
+| por_rising | 1.55 to 1.78 V | 1.595 to 1.727 V | ff_hot and ss_cold, 3 sigma | por | extracted | met |
+| por_hysteresis | 30 to 120 mV | 91.4 to 101.8 mV | ff_hot and ss_cold, 3 sigma | por | extracted | met |
+| brownout_hysteresis_1f (own) | 30 to 120 mV | 35.4 to 108.5 mV | ff_hot and ss_cold | brownout | extracted | met |
+| brownout_hysteresis_20 (own) | 30 to 120 mV | 39.4 to 107.3 mV | ss_cold and ff_hot | brownout | extracted | met |
+| brownout_release (own) | at most 1 % | 0.089 % | ff_hot | brownout | extracted | met |
 | brownout_reload (own) | 0 | 0 | every corner | brownout | extracted | met |
-| supply_order_reset (own) | at most 0.2 V | 0.052 V | ss_cold | brownout | extracted | met |
-| model_agreement | at most 4 mV | 1.66 mV | tt | model | model | met |
+| supply_order_reset (own) | at most 0.2 V | 0.053 V | ss_cold | brownout | extracted | met |
+| model_agreement | at most 4 mV | 1.58 mV | tt | model | model | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | once | logic | logic | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 96.88 ns, 0.11 ns | slow (setup), fast (hold) | flow | flow | met |
 
-The drawn core has no DRC error in KLayout's deck or Magic's full rules and matches its schematic (116 devices, 9 ports), with an area of 38698 um2 and 1498 fF of wiring capacitance in the simulated netlist. At 3.3 V and 27 C the typical part draws 21.1 uA, and the loaded code is 5 at tt and ff_hot and 4 at ss_cold (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.55 mV at mean plus 3 sigma against 24.2 mV (`make trimmed-mismatch` on revision 72eb338, schematic, before the core was drawn; recorded in `doc/error_budget.rst`). The four planted faults (the start-up diode drawn as an enhancement device, a trim branch with one string fewer, the loader's wait one clock short, the R1 joint cut in the layout) are each caught by their row or by LVS. `signoff/pending` is empty, and `signoff run --release` on the same clone gave `SIGNOFF PASS` for both configurations.
+The amplifier's dominant capacitor (7.2 pF through 35 kohm) sits between VPB and VDD, and a 200 fF capacitor on the fold node returns the current of VPB's own capacitance to ground. The same run gives a rejection of 56 to 80 dB at 1 kHz, 48 to 66 dB at 10 kHz and 26.9 to 36.5 dB at 100 kHz over the three corners at 1.8, 3.3 and 5.5 V (extracted, `doc/datasheet.rst` has each point). Before its first release VREF peaks at 2.78 V on the 10 us ramp to 5.5 V at ss_cold, and at 1.34 V at most on the 300 us ramps, against a goal of 1.5 V; RSTB is low meanwhile. On the brown-out testbench's 100 mV/us fall from 3.3 V, VREF moves by 0.67 % at most, at the start of the fall.
+
+The drawn core has no DRC error in KLayout's deck or Magic's full rules and matches its schematic (117 devices, 9 ports), with an area of 38994 um2 and 1780 fF of wiring capacitance in the simulated netlist, of which about 320 fF is Magic's count of the MIM plates' own overlap. At 3.3 V and 27 C the typical part draws 21.1 uA, and the loaded code is 5 at tt and ff_hot and 4 at ss_cold (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.55 mV at mean plus 3 sigma against 24.2 mV (`make trimmed-mismatch` on revision 72eb338, schematic, before the core was drawn and before the compensation to VDD; recorded in `doc/error_budget.rst`). The four planted faults (the start-up diode drawn as an enhancement device, a trim branch with one string fewer, the loader's wait one clock short, the R1 joint cut in the layout) are each caught by their row or by LVS. `signoff/pending` lists only parts not built yet, and both configurations end `SIGNOFF PASS`.
 
 ### CI time
 
-Measured by `/usr/bin/time -v bash .ci/run` on a clean clone of revision ccbb7f8 with an empty HOME, on this 8-core machine with nothing else running: 19 min 7 s of wall time and 129.7 CPU minutes (user plus system) against the 150-minute budget, with both verdicts `SIGNOFF PASS`. The same measurement on revision 1ba76b0, which differs only by documents, the curves and the Makefile's record targets, gave 17 min 28 s and 119.1 CPU minutes. A testbench's CPU minutes below are the sum of its runs' durations, each run one single-threaded process on one core; they add up to 130.5, a little over the measured total because a duration also counts the time a run waits for a core. Identical runs on this machine have differed by 15 to 30 %.
+Measured by `/usr/bin/time -v bash .ci/run` on clean clones with an empty HOME, on this 8-core machine with nothing else running. Revision a395303 took 27 min 1 s of wall time and 159.1 CPU minutes (user plus system), over the 150-minute budget, with both verdicts `SIGNOFF PASS`. The run of revision 4ccf727, which differs by the trim testbench's step limit, the trim search's later codes, the model's longer codes and a 20 kohm zero resistor, took 19 min 14 s and 124.2 CPU minutes but failed rows at ss_cold, some of its runs ending early. A testbench's CPU minutes below are the sum of its runs' durations in the a395303 run, each run one single-threaded process on one core; they add up to 171.7, more than the measured total because a duration also counts the time a run waits for a core. Testbenches whose decks did not change between the two runs, with only the zero resistor changed in the circuit, took 16 to 58 % longer in the second (por 22.5 to 26.1, brownout 8.5 to 12.2, loop 4.3 to 6.8 minutes), so much of the difference is this machine's own spread.
 
 | Configuration | Testbench | Runs | CPU minutes |
 |---|---|---|---|
-| nitstay | trim | 90 | 53.6 |
-| nitstay | por | 90 | 26.4 |
-| nitstay | powerup | 13 | 13.7 |
-| nitstay | trimmed | 3 | 11.2 |
-| nitstay | brownout | 3 | 6.4 |
-| nitstay | loop | 9 | 4.1 |
-| nitstay | faults (startup, model and logic rows with their planted faults) | 10 | 2.3 |
-| nitstay | flow | 1 | 2.0 |
-| nitstay | model | 3 | 1.3 |
-| nitstay | startup, psrr, line, offset | 15 | 4.2 |
+| nitstay | trim | 90 | 67.1 |
+| nitstay | por | 90 | 26.1 |
+| nitstay | powerup | 19 | 21.0 |
+| nitstay | brownout | 3 | 12.2 |
+| nitstay | trimmed | 3 | 11.7 |
+| nitstay | loop | 9 | 6.8 |
+| nitstay | psrr | 12 | 6.1 |
+| nitstay | startup, offset, line | 18 | 5.9 |
+| nitstay | flow | 1 | 2.9 |
+| nitstay | model | 3 | 2.4 |
+| nitstay | noise (`make noise`) | 3 | 2.8 |
 | nitstay | logic | 1 | under 0.1 |
-| core | loop | 9 | 5.4 |
+| core | loop | 9 | 6.6 |
 | core | DRC, LVS, extraction, layout fault | | under 1 |
 
 ## Getting started
@@ -89,7 +95,7 @@ make powerup
 python3 -m pip install pytest && make test
 ```
 
-`make signoff` runs the whole sign-off (about 20 minutes on 8 cores). `.ci/run` is what continuous integration runs: it installs pytest and matplotlib, builds from source (the logic, the drawn core and its extraction), runs `make test` and then `signoff run` on both configurations in `signoff/`, `core.toml` and `nitstay.toml`. Longer records are make targets outside CI: `make trimmed-full` (the trimmed testbench at nine temperatures), `make trimmed-mismatch` (30 mismatch samples of the trimmed error), `make crossed` (each block's short testbenches at the crossed corners of `corners/crossed.toml`) and `make model-sweep` (the trimmed error of the real-number model over supply, temperature and all 64 codes). `make plots` redraws the datasheet's curves from the last sign-off run.
+`make signoff` runs the whole sign-off (about 20 minutes on 8 cores). `.ci/run` is what continuous integration runs: it installs pytest and matplotlib, builds from source (the logic, the drawn core and its extraction), runs `make test` and then `signoff run` on both configurations in `signoff/`, `core.toml` and `nitstay.toml`. `make noise` runs the noise testbench, which no row judges, at every corner, and CI runs it after the sign-off. Longer records are make targets outside CI: `make trimmed-full` (the trimmed testbench at nine temperatures), `make trimmed-mismatch` (30 mismatch samples of the trimmed error), `make crossed` (each block's short testbenches at the crossed corners of `corners/crossed.toml`) and `make model-sweep` (the trimmed error of the real-number model over supply, temperature and all 64 codes). `make plots` redraws the datasheet's curves from the last sign-off run.
 
 ## Tools
 

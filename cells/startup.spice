@@ -24,6 +24,6 @@ XMNEN sn0 FORMED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd
 * the bypass current is held to a few microamps, because at 3.3 V, ss cold an unlimited bypass slammed vpb
 * down on the compensation capacitor, vref went to vdd, and the loop and the start-up took turns for 40 us
 XMN1 nx NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 ; long for low leakage, ff hot
-XRBY ny nx VSS sky130_fd_pr__res_xhigh_po w=0.35 l=90 ; 500k, 19.8 us to form at 1.55 v ss cold; lower lets vpb lag a 10 us ramp and vref peak higher
+XRBY ny nx VSS sky130_fd_pr__res_xhigh_po w=0.35 l=90 ; 500k, about 20 us to form at 1.55 v ss cold; lower lets vpb lag a 10 us ramp and vref peak higher
 XMN2 VPB VPB ny VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; native, vpb floor near 0.15 v
 .ends startup

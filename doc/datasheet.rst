@@ -314,7 +314,7 @@ The amplifier's dominant capacitor, XCVP (7.2 pF), sits between VPB and VDD
 through XRZ (35 kohm), and no capacitor joins VPB to VREF. Above the loop's
 dominant pole VPB therefore follows VDD, and MPOUT's gate-source voltage holds
 its value while the supply moves. What is left is set by VPB's own
-capacitance to ground, about 120 fF with its wiring, which draws a current as
+capacitance to ground, its devices' and some 80 fF of wiring, which draws a current as
 VPB follows VDD. XCFOLD (200 fF) from the fold node f1 to ground draws a like
 current from the load mirror's input, and the mirror returns it to VPB. XRZ
 places a zero near 0.6 MHz that returns the phase the output pole takes.

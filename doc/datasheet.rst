@@ -541,7 +541,7 @@ Model testbench
 The testbench ``model`` (``nitstay/model.py``) takes the model's parameters from block runs at each corner and compares the model with the transistors:
 
 1. A PNP block: Q1's unit and Q2's eight units at three PTAT currents (0.8, 1 and 1.25 times 3 uA at 27 C) at -40, 27 and 125 C, by operating points. It gives vg0, eta, emission and the pair's n against temperature and current.
-2. The core and the trim block wired as in the trim testbench, at the corner's supply and temperature, one code every 6 us after the release (gear, reltol 1e-4, steps of at most 0.25 us). Code 20H gives RA / R1 and code 00H the unit. INA at code 00H places the core's current against the block's, which gives veb_27 and RA. Code 00H at the supply farthest from the corner's gives the line term, and the rise of REG on the 10 us power-up ramp gives form_us.
+2. The core and the trim block wired as in the trim testbench, at the corner's supply and temperature, one code every 10 us after the release (gear, reltol 1e-4, steps of at most 0.25 us). Code 20H gives RA / R1 and code 00H the unit. INA at code 00H places the core's current against the block's, which gives veb_27 and RA. Code 00H at the supply farthest from the corner's gives the line term, and the rise of REG on the 10 us power-up ramp gives form_us.
 3. The same circuit at the other two of -40, 27 and 125 C, at two supplies.
 
 The model then runs under Icarus (``benches/model/points.sv``) at every point. Of these, 24 were not used by the fit: each branch alone (codes 30H, 28H, 24H, 22H and 21H), codes 3FH and 1FH, and codes 00H, 1FH and 20H at the other supplies and temperatures. vref_err_mv is the largest difference over them. The model takes the branch weights from the ladder's design and only the unit from code 00H, so a branch of the wrong weight shows as a difference: the planted fault ``tests/cases/fault_trim_branch.patch``, the weight-8 branch with one of its two strings, reads 14.6 mV at tt (weight_8 = 3.99). The testbench also prints each parameter and each branch weight as measured (weight_1 to weight_16, in 32nds of the weight-32 branch), and writes every point to comparison.txt in its run folder.

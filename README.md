@@ -67,7 +67,7 @@ The drawn core has no DRC error in KLayout's deck or Magic's full rules and matc
 
 ### CI time
 
-Measured by `/usr/bin/time -v bash .ci/run` on clean clones with an empty HOME, on this 8-core machine with nothing else running. Revision a395303 took 27 min 1 s of wall time and 159.1 CPU minutes (user plus system), over the 150-minute budget, with both verdicts `SIGNOFF PASS`. The run of revision 4ccf727, which differs by the trim testbench's step limit, the trim search's later codes, the model's longer codes and a 20 kohm zero resistor, took 19 min 14 s and 124.2 CPU minutes but failed rows at ss_cold, some of its runs ending early. A testbench's CPU minutes below are the sum of its runs' durations in the a395303 run, each run one single-threaded process on one core; they add up to 171.7, more than the measured total because a duration also counts the time a run waits for a core. Testbenches whose decks did not change between the two runs, with only the zero resistor changed in the circuit, took 16 to 58 % longer in the second (por 22.5 to 26.1, brownout 8.5 to 12.2, loop 4.3 to 6.8 minutes), so much of the difference is this machine's own spread.
+Measured by `/usr/bin/time -v bash .ci/run` on clean clones with an empty HOME, on this 8-core machine with nothing else running. Revision a395303 took 27 min 1 s of wall time and 159.1 CPU minutes (user plus system), and revision 2bb1f5e, which adds only documents, 29 min 20 s and 160.0 CPU minutes, both over the 150-minute budget, with both verdicts `SIGNOFF PASS` each time. The run of revision 4ccf727, which differs by the trim testbench's step limit, the trim search's later codes, the model's longer codes and a 20 kohm zero resistor, took 19 min 14 s and 124.2 CPU minutes but failed rows at ss_cold, some of its runs ending early. Its trim runs averaged 31 to 35 s against 46 to 55 s in the run of 2bb1f5e, while the two revisions' decks for one tt sample took 27.7 and 29.1 s run side by side afterwards, so much of the rise is this machine's throughput under full load; the budget is nonetheless not shown met, and `signoff/pending` carries it. A testbench's CPU minutes below are the sum of its runs' durations in the a395303 run, each run one single-threaded process on one core; they add up to 171.7, more than the measured total because a duration also counts the time a run waits for a core.
 
 | Configuration | Testbench | Runs | CPU minutes |
 |---|---|---|---|

@@ -328,9 +328,11 @@ trim as schematics) unless the row says otherwise.
    * - W5
      - The CI budget did not close with everything added.
      - serious
-     - Measured on each clean-clone run; the README gives the CPU minutes
-       by testbench.
-     - README, CI time
+     - Not closed. The clean-clone runs of a395303 and 2bb1f5e took 159.1
+       and 160.0 CPU minutes; the trim testbench is 67 to 78 of it, with
+       72 % of a trim run's time in device loads and a quarter of its
+       timepoints rejected.
+     - README, CI time; signoff/pending (ci_budget)
 
 Crossed corners
 ---------------

@@ -63,7 +63,7 @@ Every figure below is the worst over the corners tt, ss_cold and ff_hot, from on
 
 The amplifier's dominant capacitor (7.2 pF through 35 kohm) sits between VPB and VDD, and a 200 fF capacitor on the fold node returns the current of VPB's own capacitance to ground. The same run gives a rejection of 56 to 80 dB at 1 kHz, 48 to 66 dB at 10 kHz and 26.9 to 36.5 dB at 100 kHz over the three corners at 1.8, 3.3 and 5.5 V (extracted, `doc/datasheet.rst` has each point). Before its first release VREF peaks at 2.78 V on the 10 us ramp to 5.5 V at ss_cold, and at 1.34 V at most on the 300 us ramps, against a goal of 1.5 V; RSTB is low meanwhile. On the brown-out testbench's 100 mV/us fall from 3.3 V, VREF moves by 0.67 % at most, at the start of the fall.
 
-The drawn core has no DRC error in KLayout's deck or Magic's full rules and matches its schematic (117 devices, 9 ports), with an area of 38994 um2 and 1780 fF of wiring capacitance in the simulated netlist, of which about 320 fF is Magic's count of the MIM plates' own overlap. At 3.3 V and 27 C the typical part draws 21.1 uA, and the loaded code is 5 at tt and ff_hot and 4 at ss_cold (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.55 mV at mean plus 3 sigma against 24.2 mV (`make trimmed-mismatch` on revision 72eb338, schematic, before the core was drawn and before the compensation to VDD; recorded in `doc/error_budget.rst`). The four planted faults (the start-up diode drawn as an enhancement device, a trim branch with one string fewer, the loader's wait one clock short, the R1 joint cut in the layout) are each caught by their row or by LVS. `signoff/pending` lists only parts not built yet, and both configurations end `SIGNOFF PASS`.
+The drawn core has no DRC error in KLayout's deck or Magic's full rules and matches its schematic (117 devices, 9 ports), with an area of 38994 um2 and 1780 fF of wiring capacitance in the simulated netlist, of which about 320 fF is Magic's count of the MIM plates' own overlap. At 3.3 V and 27 C the typical part draws 21.1 uA, and the loaded code is 5 at tt and ff_hot and 4 at ss_cold (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.55 mV at mean plus 3 sigma against 24.2 mV (`make trimmed-mismatch` on revision 72eb338, schematic, before the core was drawn and before the compensation to VDD; recorded in `doc/error_budget.rst`). The four planted faults (the start-up diode drawn as an enhancement device, a trim branch with one string fewer, the loader's wait one clock short, the R1 joint cut in the layout) are each caught by their row or by LVS. `signoff/pending` lists the parts not built yet, the two unmet goals (the VREF peak before release and the stretch rejection) and the CI budget, and both configurations end `SIGNOFF PASS`.
 
 ### CI time
 

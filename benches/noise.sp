@@ -77,7 +77,7 @@ let density_100khz_uv = 1e6*noise1.onoise_spectrum[80]
 
 * only a positive, finite integral from a regulating operating point is printed, because a fully-on
 * nfet_g5v0d10v5 in the path makes the kit's thermal noise negative and the result low or nan
-if op1.vref_op > 1.0 and op1.vref_op < 1.4 and total_uv > 0 and total_uv < 1e6
+if op1.vref_op > 1.1 and op1.vref_op < 1.3 and total_uv > 0 and total_uv < 1e6
 echo "density_10hz_uv = $&density_10hz_uv"
 echo "density_1khz_uv = $&density_1khz_uv"
 echo "density_100khz_uv = $&density_100khz_uv"

@@ -1,7 +1,8 @@
 power-on reset thresholds, vdd triangle from 0 v, slow through the thresholds, code 00h
 .include cells/nitstay.spice
 * gear and a tight tolerance, because the release latch can flip on a large trapezoidal step;
-* device bypass saves a fifth of the load time and moves the thresholds by under 0.01 mV
+* device bypass saves a fifth of the load time and moves the thresholds by under 0.01 mV. A time-step
+* tolerance of 20 (7 by default) let the latch release at 1.50 V with no hysteresis (ff_hot, sample 9)
 .options method=gear reltol=1e-4 bypass=1
 Xtop vdd 0 vddl vref rstb t0 t1 t2 t3 t4 t5 nitstay
 Rload vref 0 1Meg

@@ -65,6 +65,12 @@ the resistor model and operating points near 1e273 V. The trim testbench now
 steps the code in a transient, 5 us a code, and the trimmed testbench runs a
 short power-up at each temperature.
 
+A DC sweep of the code that starts from a transient's operating point (optran)
+fared no better on the extracted core: Newton failed at every code, even with
+the code unchanged, and each point fell back to a 30 us transient (80 s for six
+codes at tt, against 32 s for the whole transient sweep). Source stepping
+alone settled on INB = 5e15 V.
+
 False release while the logic supply rises
 ------------------------------------------
 
@@ -674,3 +680,16 @@ now takes steps of at most 0.5 us, because a code read between steps of
 then gave 0.201 and 0.291 %. The same ringing held VREF 0.7 mV off after
 6 us in the model testbench, whose codes now last 10 us, and RSTB rose 8 ns
 too late for the trim search at ss, 27 C, whose codes now start at 55 us.
+
+Code reads after a carry
+------------------------
+
+Against a run with steps of at most 0.05 us and a tenth of the tolerance, the
+trim testbench read the codes after a carry up to 0.13 mV off (code 00H after
+3FH, ff_hot, sample 4; 0.01 mV after a one-bit step): VREF still rang 0.1 mV
+4.5 us after a carry turned six branches at once. A code is now held 5 us,
+7 us after a carry of three bits, 10 us after four and 15 us after five or
+six (nitstay/trimcodes.py writes the bit sources), and the time-step
+tolerance went from 7 to 20, which takes a quarter off the run. Against the
+same tight run on the same schedule every code lies within 0.04 mV (ss_cold,
+sample 2).

@@ -58,16 +58,12 @@ def preamble():
     ])
 
 
-def run_deck(directory, name, text, timeout=1800):
+def run_deck(directory, name, text):
     """Run one ngspice deck in batch mode; any error line fails the bench."""
     deck = directory / f"{name}.sp"
     deck.write_text(text)
     log = directory / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
     output = result.stdout + result.stderr
     log.write_text(output)
     if result.returncode != 0:

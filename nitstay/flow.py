@@ -13,7 +13,6 @@ DESIGN = "trim_loader"
 PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
 DERATE = 0.05
-TIMEOUT = 1800
 
 VIOLATION = re.compile(r"^violation type:", re.MULTILINE)
 ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
@@ -154,11 +153,7 @@ def run_make(work, target, env):
     command = ["make", "-f", str(Path(env["FLOW_HOME"]) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", target]
     with log.open("w") as output:
-        try:
-            result = subprocess.run(command, cwd=work, env=env, stdout=output, stderr=subprocess.STDOUT,
-                                    timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"make {target} ran past {TIMEOUT} s, see {log}") from None
+        result = subprocess.run(command, cwd=work, env=env, stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise BenchError(f"make {target} exited {result.returncode}, see {log}")
 

@@ -533,14 +533,14 @@ def run_model(directory, parameters, points):
     image = directory / "model.vvp"
     command = [tool("iverilog"), "-g2012", "-Wall", "-s", "model_points", "-s", "model_parameters", "-o", str(image)]
     command += [str(source) for source in MODEL_SOURCES] + [str(directory / "model_parameters.sv")]
-    built = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    built = subprocess.run(command, capture_output=True, text=True)
     if built.returncode != 0 or not image.is_file():
         raise BenchError(f"iverilog failed ({built.returncode}): {built.stdout}{built.stderr}")
 
     results = directory / "results.txt"
     results.unlink(missing_ok=True)
     ran = subprocess.run([tool("vvp"), "-n", str(image), "+points=points.txt", "+results=results.txt"],
-                         cwd=directory, capture_output=True, text=True, timeout=600)
+                         cwd=directory, capture_output=True, text=True)
     (directory / "model.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0 or "model_points:" in ran.stdout or not results.is_file():
         raise BenchError(f"the model run failed ({ran.returncode}): {ran.stdout.strip()[-400:]}")

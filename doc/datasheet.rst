@@ -133,7 +133,7 @@ Electrical characteristics
 --------------------------
 
 Figures come from one run of ``.ci/run`` on a clean clone of revision
-a395303, with the drawn core's extracted netlist and the reset and trim blocks
+1d6b4fe, with the drawn core's extracted netlist and the reset and trim blocks
 as schematics (signoff's own table calls these rows "on the schematic",
 because not every block is drawn), and the noise figures from ``make noise``
 in the same run. Minimum and maximum are over the corners tt, ss_cold and
@@ -224,9 +224,9 @@ where the row is marked so; typical is tt.
      - deg
    * - Trim step
      - 27 C, 3.3 V, 3 sigma
-     - 0.201
+     - 0.211
      - 0.24
-     - 0.291
+     - 0.290
      - %
    * - Trim range from code 00H
      - up to 1FH / down to 20H, 3 sigma
@@ -362,7 +362,7 @@ The amplifier's, start-up's and reset's resistors stay silent, so the
 figures are low by their share. Below 1 kHz the input pair's flicker noise
 dominates, and the 10 Hz density moved between 7 and 24 uV/rtHz between two
 revisions that differed only in the zero resistor (``make noise``, extracted
-core); the figures in the table above are those of revision a395303.
+core); the figures in the table above are those of revision 1d6b4fe.
 
 Power-up and reset
 ------------------
@@ -605,7 +605,7 @@ Layout
 
 Magic extracts the layout with capacitance only, and ``make extracted`` joins the series resistor stripes and the parallel transistor fingers of its netlist into one instance each (``nitstay/merge.py``), as the schematic lists them, because every kit device costs time at each step of a transient: with the 32 resistor units of the bandgap core as separate instances, one trim testbench run at tt took 59 s against 34 s (schematic core, one-off runs). Couplings under 1 fF are moved to ground on both of their nets, which keeps each net's total and took 8 % off a trim testbench run at tt (one-off runs side by side). The joined netlist, ``build/layout/core.spice``, is what every testbench simulates in place of the core's schematic (``signoff/nitstay.toml``), and what ``signoff/core.toml`` holds to the drawn core's own row. A planted fault (``tests/cases/fault_layout_r1_joint.patch``) cuts the bridge between the two R1 stripes, and LVS must refuse it.
 
-The figures below are signoff's, from ``signoff/core.toml`` in the run of revision a395303.
+The figures below are signoff's, from ``signoff/core.toml`` in the run of revision 1d6b4fe.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ The datasheet, `doc/datasheet.rst`, describes the blocks, pins, electrical chara
 
 ## Results
 
-Every figure below is the worst over the corners tt, ss_cold and ff_hot, from one run of `.ci/run` on a clean clone of revision a395303 (later revisions change only documents and the curves). The view says what was simulated: extracted means the drawn core's extracted netlist with the reset and trim blocks as schematics (signoff's own table says "on the schematic" for these rows, because not every block is drawn), core alone means the extracted core with its real loads in `signoff/core.toml`, model means the real-number model against the transistors, and logic and flow mean the loader's RTL and its routed layout. Mismatch rows are judged over 30 fixed-seed samples, and their figure is the worse of mean minus and mean plus 3 sigma. Rows marked own are the project's, in `signoff/nitstay.toml`; the others are locked in `signoff/nitstay.limits.toml` and `signoff/core.limits.toml`. The stretch rows gate nothing.
+Every figure below is the worst over the corners tt, ss_cold and ff_hot, from one run of `.ci/run` on a clean clone of revision 1d6b4fe (later revisions change only documents and the curves). The view says what was simulated: extracted means the drawn core's extracted netlist with the reset and trim blocks as schematics (signoff's own table says "on the schematic" for these rows, because not every block is drawn), core alone means the extracted core with its real loads in `signoff/core.toml`, model means the real-number model against the transistors, and logic and flow mean the loader's RTL and its routed layout. Mismatch rows are judged over 30 fixed-seed samples, and their figure is the worse of mean minus and mean plus 3 sigma. Rows marked own are the project's, in `signoff/nitstay.toml`; the others are locked in `signoff/nitstay.limits.toml` and `signoff/core.limits.toml`. The stretch rows gate nothing.
 
 | Row | Limit | Worst figure | Where | Testbench | View | Status |
 |---|---|---|---|---|---|---|
@@ -46,8 +46,8 @@ Every figure below is the worst over the corners tt, ss_cold and ff_hot, from on
 | supply_rejection (own) | at least 24 dB | 26.9 dB | ff_hot, 1.8 V | psrr | extracted | met |
 | psrr (stretch) | at least 35 dB | 30.7 dB | ss_cold | psrr | extracted | unmet |
 | vref_untrimmed | 1.1616 to 1.2584 V | 1.171 to 1.239 V | ff_hot and ss_cold, 3 sigma | trim | extracted | met |
-| trim_step_min | at least 0.17 % | 0.201 % | ss_cold, 3 sigma | trim | extracted | met |
-| trim_step_max | at most 0.30 % | 0.291 % | ss_cold, 3 sigma | trim | extracted | met |
+| trim_step_min | at least 0.17 % | 0.211 % | ff_hot, 3 sigma | trim | extracted | met |
+| trim_step_max | at most 0.30 % | 0.290 % | tt, 3 sigma | trim | extracted | met |
 | trim_range_up | at least 5 % | 7.23 % | ss_cold, 3 sigma | trim | extracted | met |
 | trim_range_down | at least 5 % | 7.55 % | ss_cold, 3 sigma | trim | extracted | met |
 | por_rising | 1.55 to 1.78 V | 1.595 to 1.727 V | ff_hot and ss_cold, 3 sigma | por | extracted | met |
@@ -63,27 +63,28 @@ Every figure below is the worst over the corners tt, ss_cold and ff_hot, from on
 
 The amplifier's dominant capacitor (7.2 pF through 35 kohm) sits between VPB and VDD, and a 200 fF capacitor on the fold node returns the current of VPB's own capacitance to ground. The same run gives a rejection of 56 to 80 dB at 1 kHz, 48 to 66 dB at 10 kHz and 26.9 to 36.5 dB at 100 kHz over the three corners at 1.8, 3.3 and 5.5 V (extracted, `doc/datasheet.rst` has each point). Before its first release VREF peaks at 2.78 V on the 10 us ramp to 5.5 V at ss_cold, and at 1.34 V at most on the 300 us ramps, against a goal of 1.5 V; RSTB is low meanwhile. On the brown-out testbench's 100 mV/us fall from 3.3 V, VREF moves by 0.67 % at most, at the start of the fall.
 
-The drawn core has no DRC error in KLayout's deck or Magic's full rules and matches its schematic (117 devices, 9 ports), with an area of 38994 um2 and 1780 fF of wiring capacitance in the simulated netlist, of which about 320 fF is Magic's count of the MIM plates' own overlap. At 3.3 V and 27 C the typical part draws 21.1 uA, and the loaded code is 5 at tt and ff_hot and 4 at ss_cold (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.55 mV at mean plus 3 sigma against 24.2 mV (`make trimmed-mismatch` on revision 72eb338, schematic, before the core was drawn and before the compensation to VDD; recorded in `doc/error_budget.rst`). The four planted faults (the start-up diode drawn as an enhancement device, a trim branch with one string fewer, the loader's wait one clock short, the R1 joint cut in the layout) are each caught by their row or by LVS. `signoff/pending` lists the parts not built yet, the two unmet goals (the VREF peak before release and the stretch rejection) and the CI budget, and both configurations end `SIGNOFF PASS`.
+The drawn core has no DRC error in KLayout's deck or Magic's full rules and matches its schematic (117 devices, 9 ports), with an area of 38994 um2 and 1780 fF of wiring capacitance in the simulated netlist, of which about 320 fF is Magic's count of the MIM plates' own overlap. At 3.3 V and 27 C the typical part draws 21.1 uA, and the loaded code is 5 at tt and ff_hot and 4 at ss_cold (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.55 mV at mean plus 3 sigma against 24.2 mV (`make trimmed-mismatch` on revision 72eb338, schematic, before the core was drawn and before the compensation to VDD; recorded in `doc/error_budget.rst`). The four planted faults (the start-up diode drawn as an enhancement device, a trim branch with one string fewer, the loader's wait one clock short, the R1 joint cut in the layout) are each caught by their row or by LVS. `signoff/pending` lists the parts not built yet, and the two unmet goals (the VREF peak before release and the stretch rejection), and both configurations end `SIGNOFF PASS`.
 
 ### CI time
 
-Measured by `/usr/bin/time -v bash .ci/run` on clean clones with an empty HOME, on this 8-core machine with nothing else running. Revision a395303 took 27 min 1 s of wall time and 159.1 CPU minutes (user plus system), and revision 2bb1f5e, which adds only documents, 29 min 20 s and 160.0 CPU minutes, both over the 150-minute budget, with both verdicts `SIGNOFF PASS` each time. The run of revision 4ccf727, which differs by the trim testbench's step limit, the trim search's later codes, the model's longer codes and a 20 kohm zero resistor, took 19 min 14 s and 124.2 CPU minutes but failed rows at ss_cold, some of its runs ending early. Its trim runs averaged 31 to 35 s against 46 to 55 s in the run of 2bb1f5e, while the two revisions' decks for one tt sample took 27.7 and 29.1 s run side by side afterwards, so much of the rise is this machine's throughput under full load; the budget is nonetheless not shown met, and `signoff/pending` carries it. A testbench's CPU minutes below are the sum of its runs' durations in the a395303 run, each run one single-threaded process on one core; they add up to 171.7, more than the measured total because a duration also counts the time a run waits for a core.
+Measured by `/usr/bin/time -v bash .ci/run` on a clean clone of revision 1d6b4fe with an empty HOME, on this 8-core machine with nothing else running: 21 min 0 s of wall time and 133.7 CPU minutes (user plus system) against the budget of 150, with both verdicts `SIGNOFF PASS`. The trim testbench went from 67.1 to 42.4 CPU minutes against the run of a395303 (159.1 CPU minutes in all), because a code is held longer only after a carry and the time-step tolerance is 20 (`doc/design_notes.rst`, code reads after a carry). A testbench's CPU minutes below are the sum of its runs' durations in that run, each run one single-threaded process on one core; they add up to 134.9, a little more than the measured total because a duration also counts the time a run waits for a core.
 
 | Configuration | Testbench | Runs | CPU minutes |
 |---|---|---|---|
-| nitstay | trim | 90 | 67.1 |
-| nitstay | por | 90 | 26.1 |
-| nitstay | powerup | 19 | 21.0 |
-| nitstay | brownout | 3 | 12.2 |
-| nitstay | trimmed | 3 | 11.7 |
-| nitstay | loop | 9 | 6.8 |
-| nitstay | psrr | 12 | 6.1 |
-| nitstay | startup, offset, line | 18 | 5.9 |
-| nitstay | flow | 1 | 2.9 |
-| nitstay | model | 3 | 2.4 |
-| nitstay | noise (`make noise`) | 3 | 2.8 |
+| nitstay | trim | 90 | 42.4 |
+| nitstay | por | 90 | 21.0 |
+| nitstay | powerup | 19 | 20.1 |
+| nitstay | trimmed | 3 | 11.6 |
+| nitstay | brownout | 3 | 8.7 |
+| nitstay | loop | 9 | 5.9 |
+| nitstay | psrr | 12 | 5.1 |
+| nitstay | startup, offset, line | 18 | 5.5 |
+| nitstay | flow | 1 | 2.4 |
+| nitstay | model | 3 | 1.7 |
+| nitstay | faults (trim branch, start-up diode, loader wait) | 10 | 2.5 |
 | nitstay | logic | 1 | under 0.1 |
-| core | loop | 9 | 6.6 |
+| nitstay | noise (`make noise`) | 3 | 2.2 |
+| core | loop | 9 | 5.7 |
 | core | DRC, LVS, extraction, layout fault | | under 1 |
 
 ## Getting started

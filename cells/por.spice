@@ -118,17 +118,47 @@ XMVN vddl_low VDDL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=
 XMVIP present vddl_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
 XMVIN present vddl_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* hold restart, restart = not (reg and present and quiet and release_n)
+* vref collapse test, vref_low is high while VREF is under about 0.8 to 1.0 V
+* two pnp branches fed from VREF balance where VREF = veb + (ra / rb) vt ln 8, a level that does not fall
+* with VREF; the comparator has its own bias from VDD, so the test holds while the core current is lost
+XRCA VREF collapse_a VSS sky130_fd_pr__res_xhigh_po w=0.35 l=210 ; 1.5 mohm, with xrcp sets the level, 0.93 V at tt
+XRCB VREF collapse_b VSS sky130_fd_pr__res_xhigh_po w=0.35 l=210 ; matches xrca
+XRCP collapse_b collapse_e VSS sky130_fd_pr__res_xhigh_po w=0.35 l=73 ; 0.54 mohm, 0.1 ua a branch at the level
+XQCA VSS VSS collapse_a sky130_fd_pr__pnp_05v5_W0p68L0p68 ; small units, the branches carry under 0.5 ua
+XQCB1 VSS VSS collapse_e sky130_fd_pr__pnp_05v5_W0p68L0p68 ; eight separate units
+XQCB2 VSS VSS collapse_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQCB3 VSS VSS collapse_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQCB4 VSS VSS collapse_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQCB5 VSS VSS collapse_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQCB6 VSS VSS collapse_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQCB7 VSS VSS collapse_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQCB8 VSS VSS collapse_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XRCS VDD collapse_bias VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2700 ; 20 mohm, 0.13 ua at 3.3 V
+XMCD collapse_bias collapse_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long for copy accuracy
+XMCT collapse_tail collapse_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCM collapse_pgate collapse_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCPD collapse_pgate collapse_pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the load sources 0.55 of the tail, so equal inputs read as a low VREF, and a current source
+* rather than a mirror diode keeps the pair working from 1.45 V at ss cold
+XMCPS vref_low collapse_pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5.5 L=4 ad=1.6 as=1.6 pd=11.08 ps=11.08
+XMCA VDD collapse_a collapse_tail VSS sky130_fd_pr__nfet_05v0_nvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2, each mv of offset moves the level by about 7 mv
+XMCB vref_low collapse_b collapse_tail VSS sky130_fd_pr__nfet_05v0_nvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xmca
+XMCIP vref_ok vref_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
+XMCIN vref_ok vref_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold restart, restart = not (reg and present and quiet and release_n and vref_ok)
 * the timer is also held empty while released, so that every clearing of the latch starts a full hold.
 * A release cleared by the comparator would otherwise come back at once, before the 00h reference settles
 XMRP1 restart REG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRP2 restart present VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRP3 restart quiet VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRP4 restart release_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRN1 restart REG restart_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; four in series, three times the inverter width
-XMRN2 restart_1 present restart_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMRN3 restart_2 quiet restart_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMRN4 restart_3 release_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMRP5 restart vref_ok VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN1 restart REG restart_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; five in series, about four times the inverter width
+XMRN2 restart_1 present restart_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN3 restart_2 quiet restart_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN4 restart_3 release_n restart_4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN5 restart_4 vref_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold timer
 * hold_cap charges until it reaches hold_ref less one native vgs. The hold then follows r times c,
@@ -145,14 +175,16 @@ XMCLD hold_drive restart VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.
 XMI4P waiting hold_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI4N waiting hold_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* release latch, release = not (below or vddl_low or (waiting and release_n)), minimum devices
+* release latch, release = not (below or vddl_low or vref_low or (waiting and release_n)), minimum devices
 * the hold gates only the rise; once released, the comparator or a lost logic supply clears the latch
 XMAPA aoi_top below VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAPD aoi_mid vddl_low aoi_top VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAPD aoi_vref vddl_low aoi_top VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAPE aoi_mid vref_low aoi_vref VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAPB RELEASE waiting aoi_mid VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAPC RELEASE release_n aoi_mid VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMANA RELEASE below VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMAND RELEASE vddl_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMANE RELEASE vref_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMANB RELEASE waiting aoi_low VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMANC aoi_low release_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI6P release_n RELEASE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -176,6 +208,7 @@ Cwire_stage1 stage1 VSS 2f
 Cwire_decide decide VSS 2f
 Cwire_quiet quiet VSS 2f
 Cwire_vddl_low vddl_low VSS 2f
+Cwire_vref_low vref_low VSS 2f
 Cwire_restart restart VSS 2f
 Cwire_hold_drive hold_drive VSS 2f
 Cwire_release RELEASE VSS 3f

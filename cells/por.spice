@@ -121,10 +121,10 @@ XMVIN present vddl_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12
 * vref collapse test, vref_low is high while VREF is under about 0.8 to 1.0 V
 * two pnp branches fed from VREF balance where VREF = veb + (ra / rb) vt ln 8, a level that does not fall
 * with VREF; the comparator has its own bias from VDD, so the test holds while the core current is lost
-XRCA VREF collapse_a VSS sky130_fd_pr__res_xhigh_po w=0.35 l=210 ; 1.5 mohm, with xrcp sets the level, 0.93 V at tt
-XRCB VREF collapse_b VSS sky130_fd_pr__res_xhigh_po w=0.35 l=210 ; matches xrca
-XRCP collapse_b collapse_e VSS sky130_fd_pr__res_xhigh_po w=0.35 l=73 ; 0.54 mohm, 0.1 ua a branch at the level
-XQCA VSS VSS collapse_a sky130_fd_pr__pnp_05v5_W0p68L0p68 ; small units, the branches carry under 0.5 ua
+XRCA VREF collapse_a VSS sky130_fd_pr__res_xhigh_po w=0.35 l=440 ; 3.3 mohm, with xrcp sets the level, 0.91 V at tt
+XRCB VREF collapse_b VSS sky130_fd_pr__res_xhigh_po w=0.35 l=440 ; matches xrca
+XRCP collapse_b collapse_e VSS sky130_fd_pr__res_xhigh_po w=0.35 l=146 ; 1.1 mohm, 50 na a branch at the level
+XQCA VSS VSS collapse_a sky130_fd_pr__pnp_05v5_W0p68L0p68 ; small units, the branches carry under 0.2 ua
 XQCB1 VSS VSS collapse_e sky130_fd_pr__pnp_05v5_W0p68L0p68 ; eight separate units
 XQCB2 VSS VSS collapse_e sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQCB3 VSS VSS collapse_e sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -143,6 +143,10 @@ XMCPD collapse_pgate collapse_pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=
 XMCPS vref_low collapse_pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5.5 L=4 ad=1.6 as=1.6 pd=11.08 ps=11.08
 XMCA VDD collapse_a collapse_tail VSS sky130_fd_pr__nfet_05v0_nvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2, each mv of offset moves the level by about 7 mv
 XMCB vref_low collapse_b collapse_tail VSS sky130_fd_pr__nfet_05v0_nvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xmca
+* restart kick: while VREF is collapsed, pull VPB down as the start-up bypass does, because a core held
+* at zero current with VDD up kept formed high and its start-up off (vref 0.18 V, ss cold)
+XMKICK kick vref_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for low leakage once off
+XRKICK VPB kick VSS sky130_fd_pr__res_xhigh_po w=0.35 l=135 ; 1 mohm, about 1 ua into vpb at 1.8 V
 XMCIP vref_ok vref_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
 XMCIN vref_ok vref_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

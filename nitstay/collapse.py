@@ -3,8 +3,9 @@ from pathlib import Path
 from nitstay.bench import main, setting
 from nitstay.waveform import crossings, read_table, value_at
 
-FORCED = 80e-6
-SETTLED_FROM = 70e-6
+# the short on VREF, then the zero-current state
+FORCINGS = (("short", 80e-6), ("zero", 140e-6))
+SETTLED_FOR = 10e-6
 COLLAPSE = 0.10
 
 
@@ -25,39 +26,43 @@ def longest_stretch(times, flags):
     return longest
 
 
-def collapse_figures(table, vddl, forced=FORCED):
-    """RSTB against VREF when the core is forced out of regulation at one instant.
+def collapse_figures(table, vddl, forcings=FORCINGS):
+    """RSTB against VREF when the core is forced out of regulation at given instants.
 
-    VREF's settled value is its mean over the 10 us before the forcing. RSTB
-    must be high then, fall, and rise again once the core has formed anew.
+    VREF's settled value is its mean over the 10 us before the first forcing.
+    RSTB must be high at each forcing. After each, it must fall and rise again
+    once the core has formed anew, before the next forcing or the end.
     """
     times, vref, rstb = table["time"], table["vref"], table["rstb"]
     level = vddl / 2
-    before = [value for time, value in zip(times, vref) if SETTLED_FROM <= time < forced]
+    first = forcings[0][1]
+    before = [value for time, value in zip(times, vref) if first - SETTLED_FOR <= time < first]
     if len(before) < 2:
-        raise ValueError("too few samples before the forcing")
+        raise ValueError("too few samples before the first forcing")
     settled = sum(before) / len(before)
     if not 1.0 < settled < 1.4:
-        raise ValueError(f"VREF settles at {settled:.4g} V before the forcing")
-    if value_at(times, rstb, forced) < level:
-        raise ValueError("RSTB is low when the core is forced")
+        raise ValueError(f"VREF settles at {settled:.4g} V before the first forcing")
 
     outside = [high > level and abs(value - settled) > COLLAPSE * settled for high, value in zip(rstb, vref)]
     found = {"vref_settled": settled, "collapse_us": 1e6 * longest_stretch(times, outside)}
 
     # a reset that never comes shows in the collapse figure; one that never ends is a failure
-    falls = [instant for instant in crossings(times, rstb, level, rising=False) if instant > forced]
-    if falls:
-        rises = [instant for instant in crossings(times, rstb, level, rising=True) if instant > falls[0]]
-        if not rises:
-            raise ValueError("RSTB does not rise again after the forcing")
-        found["reset_after_us"] = 1e6 * (falls[0] - forced)
-        found["released_after_us"] = 1e6 * (rises[0] - forced)
+    ends = [instant for _, instant in forcings[1:]] + [times[-1]]
+    for (name, forced), end in zip(forcings, ends):
+        if value_at(times, rstb, forced) < level:
+            raise ValueError(f"RSTB is low when the {name} forcing starts")
+        falls = [instant for instant in crossings(times, rstb, level, rising=False) if forced < instant < end]
+        if falls:
+            rises = [instant for instant in crossings(times, rstb, level, rising=True) if falls[0] < instant < end]
+            if not rises:
+                raise ValueError(f"RSTB does not rise again after the {name} forcing")
+            found[f"{name}_reset_us"] = 1e6 * (falls[0] - forced)
+            found[f"{name}_release_us"] = 1e6 * (rises[0] - forced)
     return found
 
 
 def figures():
-    table = read_table(Path(setting("DIR")) / "collapse_wave.txt", ["vref", "rstb", "force"])
+    table = read_table(Path(setting("DIR")) / "collapse_wave.txt", ["vref", "rstb"])
     return collapse_figures(table, setting("VDDL", float))
 
 

@@ -146,7 +146,7 @@ XMCB vref_low collapse_b collapse_tail VSS sky130_fd_pr__nfet_05v0_nvt W=8 L=4 a
 * restart kick: while VREF is collapsed, pull VPB down as the start-up bypass does, because a core held
 * at zero current with VDD up kept formed high and its start-up off (vref 0.18 V, ss cold)
 XMKICK kick vref_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for low leakage once off
-XRKICK VPB kick VSS sky130_fd_pr__res_xhigh_po w=0.35 l=135 ; 1 mohm, about 1 ua into vpb at 1.8 V
+XRKICK VPB kick VSS sky130_fd_pr__res_xhigh_po w=0.35 l=540 ; 4 mohm, about 0.25 ua from vpb at 1.8 V
 XMCIP vref_ok vref_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
 XMCIN vref_ok vref_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

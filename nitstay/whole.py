@@ -4,6 +4,10 @@ from nitstay.bench import BenchError, ROOT, preamble
 from nitstay.trim import code_to_word
 
 LOGIC_IMAGE = ROOT / "build" / "logic" / "loader_cosim.vvp"
+# below this logic supply the bridges scale no further
+LOGIC_FLOOR = 0.5
+# loader output, analog net and resistor between them
+OUTPUTS = [("read", "nvm_read", "Rread")] + [(f"trim{bit}", f"t{bit}", f"Rt{bit}") for bit in range(5, -1, -1)]
 
 
 def pwl(points):
@@ -16,16 +20,34 @@ def copy_logic(directory):
     shutil.copyfile(LOGIC_IMAGE, directory / "loader.vvp")
 
 
+def logic_supply(vddl, follow):
+    """Lines between the logic and the analog nets, with the logic on a fixed or a moving supply.
+
+    With follow, RSTB enters the input bridge scaled by the nominal over the present VDDL and
+    the loader's outputs leave scaled by the present over the nominal VDDL, so that the fixed
+    bridge thresholds stand for half the present logic supply.
+    """
+    lines = []
+    if follow:
+        lines.append(f"Brstb_logic rstb_logic 0 v = v(rstb) * {vddl} / max(v(vddl), {LOGIC_FLOOR})")
+        lines += [f"B{name}_supplied {name}_s 0 v = v({name}_o) * max(v(vddl), 0) / {vddl}" for name, _, _ in OUTPUTS]
+    ending = "s" if follow else "o"
+    lines += [f"{resistor} {name}_{ending} {net} 1k" for name, net, resistor in OUTPUTS]
+    return "rstb_logic" if follow else "rstb", "\n".join(lines)
+
+
 def deck(title, code, vdd_points, vddl_points, vddl, tstop, probes, columns, lets=(), wave="wave.txt",
-         maximum_step=0.2e-6):
+         maximum_step=0.2e-6, follow_vddl=False):
     """Whole circuit with the loader and memory model under Icarus in d_cosim.
 
     probes are the vectors saved, lets the vectors made from them, and columns
-    those written to the wave file, in order.
+    those written to the wave file, in order. With follow_vddl the logic sees
+    RSTB against its own supply and drives its outputs from it.
     """
     word = code_to_word(code)
     bits = "\n".join(f"Vcode{bit} code{bit} 0 {vddl if word >> bit & 1 else 0}" for bit in range(6))
     derived = "\n".join(f"let {name} = {expression}" for name, expression in lets)
+    reset, outputs = logic_supply(vddl, follow_vddl)
     return f"""{title}
 {preamble()}
 * gear and a tight tolerance, because the release latch can flip on a large trapezoidal step;
@@ -52,19 +74,13 @@ Crstb_load rstb 0 10f
 .model to_logic adc_bridge in_low={vddl / 2} in_high={vddl / 2} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vddl} t_rise=5n t_fall=5n
 .model loader_logic d_cosim simulation="ivlng" sim_args=["loader.vvp"]
-Ain [clock rstb code5 code4 code3 code2 code1 code0]
+Ain [clock {reset} code5 code4 code3 code2 code1 code0]
 + [clock_d rstb_d code5_d code4_d code3_d code2_d code1_d code0_d] to_logic
 Aloader [code5_d code4_d code3_d code2_d code1_d code0_d rstb_d clock_d]
 + [read_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] loader_logic
 Aout [read_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 + [read_o trim5_o trim4_o trim3_o trim2_o trim1_o trim0_o] to_analog
-Rread read_o nvm_read 1k
-Rt5 trim5_o t5 1k
-Rt4 trim4_o t4 1k
-Rt3 trim3_o t3 1k
-Rt2 trim2_o t2 1k
-Rt1 trim1_o t1 1k
-Rt0 trim0_o t0 1k
+{outputs}
 Cread nvm_read 0 20f
 
 .control

@@ -57,6 +57,8 @@ SUPPLY_TOP = "vdd"
 FALLING_TOP = "div_top"
 SENSE = "sense"
 REFERENCE_TOP = "vref"
+# the collapse test's branches and the restart kick also hang from VDD, VREF and VPB
+OTHER_STRINGS = ("collapse_", "kick")
 TAPS = ("tap_m4", "tap_m3", "tap_m2", "tap_m1", "tap_0", "tap_1", "tap_2", "tap_3", "tap_4")
 
 
@@ -488,7 +490,7 @@ def string_shares(parts, top, bottom="vss"):
 
 def reset_parameters(text):
     """Divider shares of the reset comparator: VDD sense before and after release, and the VREF taps."""
-    parts = resistors(text, "por")
+    parts = [part for part in resistors(text, "por") if not any(node.startswith(OTHER_STRINGS) for node in part[1:3])]
     rising = string_shares(parts, SUPPLY_TOP)
     falling = string_shares([part for part in parts if SUPPLY_TOP not in part[1:3]], FALLING_TOP)
     reference = string_shares(parts, REFERENCE_TOP)

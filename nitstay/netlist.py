@@ -9,6 +9,7 @@ DEVICES = {
     "sky130_fd_pr__nfet_05v0_nvt": (4, (0, 2)),
     "sky130_fd_pr__res_xhigh_po": (3, (0, 1)),
     "sky130_fd_pr__pnp_05v5_W3p40L3p40": (3, (0, 1, 2)),
+    "sky130_fd_pr__pnp_05v5_W0p68L0p68": (3, (0, 1, 2)),
     "sky130_fd_pr__cap_mim_m3_1": (2, ()),
 }
 DEVICES = {name.lower(): kind for name, kind in DEVICES.items()}

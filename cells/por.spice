@@ -180,7 +180,7 @@ XMI4P waiting hold_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 
 XMI4N waiting hold_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * release latch, release = not (below or vddl_low or vref_low or (waiting and release_n)), minimum devices
-* the hold gates only the rise; once released, the comparator or a lost logic supply clears the latch
+* the hold gates only the rise; once released, the comparator, a lost logic supply or a collapsed VREF clears the latch
 XMAPA aoi_top below VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAPD aoi_vref vddl_low aoi_top VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAPE aoi_mid vref_low aoi_vref VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

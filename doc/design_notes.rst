@@ -693,3 +693,27 @@ six (nitstay/trimcodes.py writes the bit sources), and the time-step
 tolerance went from 7 to 20, which takes a quarter off the run. Against the
 same tight run on the same schedule every code lies within 0.04 mV (ss_cold,
 sample 2).
+
+Collapse test without headroom
+------------------------------
+
+The first collapse test loaded its pair with a PMOS mirror. With the pair's
+gates at the PNP emitters (0.7 to 0.8 V) the diode's 1 V at -40 C left it
+dead below about 1.9 V: at 1.45 V, ss_cold, it read VREF as valid down to
+0.56 V. The load is now a current source from the test's own bias at 0.55
+of the tail, which needs only its saturation voltage, and the test trips at
+0.96 V falling at 1.45 V, ss_cold (the test alone, VREF ramped at
+10 mV/us).
+
+Zero-current state after release
+--------------------------------
+
+With VPB pulled to VDD for 10 us after release (1.8 V, ss_cold) the core did
+not form again: VREF stayed at 0.18 V with FORMED high. With INB and EMIT at
+0.18 V the formed detector's native pair has no headroom for its tail, so
+its load pulls fb high, FORMED keeps the start-up's pull-down enabled, and
+the bypass let go with VPB at 0.76 V, where MPOUT at -40 C carries only
+0.18 uA. The collapse test now also pulls VPB down through 4 Mohm while
+VREF is low, and the core forms again 42 us after the forcing. Through
+1 Mohm the same kick raised VREF's peak on the 10 us ramp to 5.5 V at
+ss_cold from 2.78 to 3.17 V; through 4 Mohm the peak is 2.63 V.

@@ -112,11 +112,37 @@ XMSB1 clamp_gate clamp_gate clamp_mid VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=8 ad
 XMSB2 clamp_mid clamp_mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XMSD, slew rests at clamp_mid
 XMSR clamp_gate VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 10 nA
 
-* logic supply detector, vddl_low is high while VDDL is under 0.8 to 1.0 V
-XMVP vddl_low VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=2 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; matches XMRI
-XMVN vddl_low VDDL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, a weak pull-down that needs a full threshold of VDDL
+* logic supply detector
+* a tap of VDDL is compared with half of VREF, so vddl_low is high while VDDL is under about 1.29 V
+* falling or 1.34 V rising. It reads VDDL only while VREF is valid, and the release has other guards until then
+XRVT VDDL vddl_tap VSS sky130_fd_pr__res_xhigh_po w=0.35 l=869.8 ; 6.4 Mohm, 0.15 uA from VDDL with the legs below
+XRVB vddl_tap vddl_hyst VSS sky130_fd_pr__res_xhigh_po w=0.35 l=706.2 ; tap at 0.448 of VDDL while vddl_low shorts XRVH
+XRVH vddl_hyst VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=51.1 ; tap at 0.465 of VDDL once present, 50 mV hysteresis
+XMVH vddl_hyst vddl_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; under 5% of XRVH at 1.8 V, ss cold
+XRVR1 VREF vddl_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356 ; 10 Mohm, 60 nA, which every VPB copy repeats, about 150 nA in all
+XRVR2 vddl_ref VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356 ; matches XRVR1
+
+XMVB vddl_bias VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 60 nA at tt. A small gate, because gate area on VPB costs supply rejection
+XMVD vddl_bias vddl_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; diode for the tail and XMVN
+XMVT vddl_tail vddl_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice XMVD, 130 nA tail at tt
+XMV1 vddl_stage1 vddl_tap vddl_tail VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native, so the tail keeps headroom with its gates at 0.6 V
+XMV2 vddl_mirror vddl_ref vddl_tail VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XMV1
+XMVM1 vddl_mirror vddl_mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for a small mirror offset
+XMVM2 vddl_stage1 vddl_mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches XMVM1
+XMVP vddl_decide vddl_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate, so that stage1 swings fast on a slow ramp
+XMVN vddl_decide vddl_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of XMVD, a fraction of XMVP when stage1 is low
+* without core current only the native leaker pulls vddl_decide, so the logic supply reads absent
+XMVW vddl_decide VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, a small fraction of XMVP's pull-up
+XMVLP vddl_low vddl_decide VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
+XMVLN vddl_low vddl_decide VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMVIP present vddl_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
 XMVIN present vddl_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads, dropped when drawn
+Cwire_vddl_tap vddl_tap VSS 2f
+Cwire_vddl_ref vddl_ref VSS 2f
+Cwire_vddl_stage1 vddl_stage1 VSS 2f
+Cwire_vddl_decide vddl_decide VSS 2f
 
 * hold restart, restart = not (reg and present and quiet and release_n)
 * the timer is also held empty while released, so that every clearing of the latch starts a full hold.
@@ -164,8 +190,19 @@ XMLP1 reset_low RELEASE VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.1
 XMLN1 reset_low RELEASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wins over XMLP1 once the release passes 0.8 V
 * below about 1 V of VDDL no pmos conducts, so XCL carries reset_low up with VDDL and XMLN2 holds RSTB low
 XCL reset_low VDDL sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 60 fF, six times the load of reset_low
-XMLP2 RSTB reset_low VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the loader reset and its wire
+
+* reset_vdd swings the full VDD, so it takes RSTB low at once even where VDDL is too low for
+* reset_low to turn a pmos on. It has its own inverter to keep load off the latch's release_n
+XMLIP reset_vdd RELEASE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
+XMLIN reset_vdd RELEASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cwire_reset_vdd reset_vdd VSS 2f
+
+* RSTB = not (reset_low or reset_vdd)
+XMLP2 rstb_pull reset_low VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the loader reset and its wire
+XMLP3 RSTB reset_vdd rstb_pull VDDL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches XMLP2, off with its gate at VDD above VDDL
 XMLN2 RSTB reset_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLN3 RSTB reset_vdd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; full VDD on its gate, strong at 0.9 V of VDDL
+XRPD RSTB VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356 ; weak pull-down, 10 Mohm, 0.18 uA at 1.8 V
 
 * wire loads, dropped when drawn
 Cwire_vpb VPB VSS 5f

@@ -57,8 +57,8 @@ SUPPLY_TOP = "vdd"
 FALLING_TOP = "div_top"
 SENSE = "sense"
 REFERENCE_TOP = "vref"
-# the collapse test's branches and the restart kick also hang from VDD, VREF and VPB
-OTHER_STRINGS = ("collapse_", "kick")
+# the collapse test, the restart kick and the logic-supply detector also hang from VDD, VREF and VPB
+OTHER_STRINGS = ("collapse_", "kick", "vddl_")
 TAPS = ("tap_m4", "tap_m3", "tap_m2", "tap_m1", "tap_0", "tap_1", "tap_2", "tap_3", "tap_4")
 
 

@@ -28,11 +28,12 @@ Rt5 t5 0 1k
 .control
 tran 1u 474u uic
 
-* a run whose release never comes is repeated once with a 0.2 us step and no device bypass,
-* because a large step at the comparator's trip can land on a false solution of the resistor model
+* a run whose release never comes, or never ends, is repeated once with a 0.2 us step and no device
+* bypass, because a large step at the comparator's trip can land on a false solution of the resistor model
 meas tran rstb_peak max v(rstb)
+meas tran rstb_end find v(rstb) at=474u
 set reset_runs = 1
-if rstb_peak < 0.5
+if rstb_peak < 0.5 or rstb_end > 0.5
 set reset_runs = 2
 option bypass=0
 reset

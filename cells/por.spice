@@ -2,32 +2,32 @@
 .subckt por VDD VSS VDDL VREF VPB REG RSTB SEL2 SEL3 SEL4 SEL5 RELEASE
 
 * supply divider, 3.5 Mohm of 1.41 um wide poly for 0.17% tap sigma
-* XMHYS shorts XRH while released, which moves the tap from 0.180 to 0.191 of VDD. It follows the release and
+* XMHYS shorts XRH while released, which moves the tap from 0.180 to 0.188 of VDD. It follows the release and
 * not the comparator, because a cleared code makes VREF dip for about 3 us and the comparator would read high
 * again and hold itself there through its own hysteresis
-XRH VDD div_top VSS sky130_fd_pr__res_xhigh_po w=1.41 l=124.9 ; 0.29 of the bottom leg, 100 mV hysteresis at 1 mV/us
+XRH VDD div_top VSS sky130_fd_pr__res_xhigh_po w=1.41 l=101.6 ; 0.24 of the bottom leg, 73 mV hysteresis at 1 mV/us
 XRU div_top div_3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=1706.4 ; upper leg, three drawn units as one instance
-XRF div_3 sense VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.8 ; sets the rising threshold to 1.68 V
+XRF div_3 sense VSS sky130_fd_pr__res_xhigh_po w=1.41 l=132.1 ; sets the rising threshold to 1.68 V
 XRB1 sense VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=426.6
-XMHYS div_top release_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; under 2% of XRH at 1.5 V, ss cold
+XMHYS div_top release_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; under 2.5% of XRH at 1.5 V, ss cold
 
-* reference string, 2712 um of the narrowest poly (20 Mohm), 60 nA from VREF
-* a loaded code c moves VREF by about c x 0.24 % at 27 c, so the comparator takes its reference from a fine
-* string of nine taps selected by (c + 4) >> 3. Taps 1 to 3 and m1 to m3 sit at 0.25 / (1 + 0.0024 x centre)
-* of VREF for the centre of their group of eight codes, and tap_0 keeps 0.25 so that the untrimmed thresholds
-* stay put. The step grows with temperature (0.19 % a code at ss_cold, 0.24 % at tt and 0.32 % at ff_hot), so
-* the end taps are set for the middle of that spread and keep codes 20h and 1fh within the hysteresis window
-* at -40, 27 and 125 c
-XRRT VREF tap_m4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1951.89 ; 0.28027 at tap_m4, VREF x 0.892 for codes -32 to -29
-XRRM4 tap_m4 tap_m3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=39.83 ; 0.26558
-XRRM3 tap_m3 tap_m2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.37 ; 0.26029
-XRRM2 tap_m2 tap_m1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=13.81 ; 0.25520
-XRRM1 tap_m1 tap_0 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.09 ; 0.25000, the 00h tap
-XRRP0 tap_0 tap_1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=11.96 ; 0.24559
-XRRP1 tap_1 tap_2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=12.30 ; 0.24105
-XRRP2 tap_2 tap_4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.71 ; 0.23858 at tap_4, VREF x 1.048 for codes 28 to 31
-XRRP4 tap_4 tap_3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.15 ; 0.23668
-XRRB tap_3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=641.87
+* reference string, 1610 um of 0.7 um poly (5 Mohm), 240 nA from VREF
+* a loaded code c moves VREF by c times 0.19, 0.24 and 0.32 % at -40, 27 and 125 C, because it trims the
+* PTAT term. Each tap sits at 0.25 of VREF divided by the geometric middle of the ratio that its group of
+* codes gives over -40 to 125 C, so the spread splits evenly between the ends. The end taps are set for
+* codes 1fh and 20h alone (+-2.0 and +-2.4 %), and tap_0 keeps 0.25 so that the untrimmed thresholds stay.
+* The string is kept low in resistance because the switch gates and the pair couple VDD into the taps,
+* which shifts the threshold in proportion to the supply slope
+XRRT VREF tap_m4 VSS sky130_fd_pr__res_xhigh_po w=0.7 l=1171.73 ; 0.27222 at tap_m4
+XRRM4 tap_m4 tap_m3 VSS sky130_fd_pr__res_xhigh_po w=0.7 l=7.76 ; 0.26740
+XRRM3 tap_m3 tap_m2 VSS sky130_fd_pr__res_xhigh_po w=0.7 l=9.23 ; 0.26167
+XRRM2 tap_m2 tap_m1 VSS sky130_fd_pr__res_xhigh_po w=0.7 l=8.82 ; 0.25619
+XRRM1 tap_m1 tap_0 VSS sky130_fd_pr__res_xhigh_po w=0.7 l=9.97 ; 0.25000, the 00h tap
+XRRP0 tap_0 tap_1 VSS sky130_fd_pr__res_xhigh_po w=0.7 l=8.44 ; 0.24476
+XRRP1 tap_1 tap_2 VSS sky130_fd_pr__res_xhigh_po w=0.7 l=7.66 ; 0.24000
+XRRP2 tap_2 tap_3 VSS sky130_fd_pr__res_xhigh_po w=0.7 l=7.36 ; 0.23543
+XRRP3 tap_3 tap_4 VSS sky130_fd_pr__res_xhigh_po w=0.7 l=6.34 ; 0.23149
+XRRB tap_4 VSS VSS sky130_fd_pr__res_xhigh_po w=0.7 l=372.70 ; 0.7 um wide for the same area as 0.35 um at four times the resistance
 
 * tap select
 * the comparator input is a gate, so the switches carry no dc current and are minimum size
@@ -77,21 +77,25 @@ XMH1 reference SEL5 quad_47 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 a
 XMB1 bias_mid VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; two unit copies in series, half the unit current
 XMB2 bias_n VPB bias_mid VDD sky130_fd_pr__pfet_g5v0d10v5 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; second unit of the stack
 XMND bias_n bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; weak inversion, little headroom taken from the tail
-XMTAIL tail bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1:1 with XMND
+XMTAIL tail bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; twice XMND, one unit for speed
 
 * comparator, stage1 is high while VDD is below the threshold
-XM1 stage1 sense tail VSS sky130_fd_pr__nfet_05v0_nvt W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 160 um2 for 0.3 mV sigma, wide to hold the tail above 0.12 V at ss cold
-XM2 mirror reference tail VSS sky130_fd_pr__nfet_05v0_nvt W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matches XM1
-XMP1 mirror mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; long for offset, small to limit the lag on a ramp
-XMP2 stage1 mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches XMP1
+* XRL holds the first stage's gain near 100. At full gain stage1 crosses its linear range slowly on a slow
+* ramp and pulls sense through XM1's gate-drain capacitance, a Miller lag of about 1.5 us on the rising trip.
+* XRL carries no current at balance, so it adds no offset
+XM1 stage1 sense tail VSS sky130_fd_pr__nfet_05v0_nvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 40 um2 for 1.3 mV pair sigma, narrow for little gate-drain charge
+XM2 mirror reference tail VSS sky130_fd_pr__nfet_05v0_nvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches XM1
+XMP1 mirror mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 160 um2, its offset is the comparator's largest term
+XMP2 stage1 mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches XMP1
+XRL stage1 mirror VSS sky130_fd_pr__res_xhigh_po w=0.35 l=950 ; 7 Mohm, gain about 100
 
 * second stage
-* the pull-up is a pmos on stage1 and the pull-down a unit copy of mpout, so that below about 1.3 V,
-* where the first stage cannot pull stage1 up, decide reads low and RSTB stays low
-XMP5 decide stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off with stage1 near VDD
+* the pull-down is a half unit from an unstacked copy of MPOUT, so that below about 1.3 V, where the first
+* stage cannot hold stage1 low, decide reads low and RSTB stays low
+XMP5 decide stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; balances XMN3 near the mirror voltage, small for a light stage1
 XMBD decide_bias VPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; one unit copy, unstacked so it still flows at 1.2 V
 XMNDD decide_bias decide_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN3 decide decide_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one unit, under a tenth of xmp5 when stage1 is low
+XMN3 decide decide_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; half unit, decide still slews in 50 ns
 * without core current decide has no pull-down but the native leaker
 XMWEAK decide VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tens of pA cold, 0.1 uA at 5.5 V hot
 XMI1P below decide VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter

@@ -257,10 +257,10 @@ def test_branching_or_open_string_fails(parts):
 def test_reset_shares_of_the_drawn_divider():
     shares = reset_parameters(model.POR.read_text())
     assert shares["sense_rising"] == pytest.approx(0.180, abs=1e-3)
-    assert shares["sense_falling"] == pytest.approx(0.191, abs=1e-3)
+    assert shares["sense_falling"] == pytest.approx(0.188, abs=1e-3)
     assert shares["tap_0"] == pytest.approx(0.25, abs=2e-4)
-    assert shares["tap_m4"] == pytest.approx(0.28027, abs=2e-4)
-    assert shares["tap_4"] == pytest.approx(0.23858, abs=2e-4)
+    assert shares["tap_m4"] == pytest.approx(0.27222, abs=2e-4)
+    assert shares["tap_4"] == pytest.approx(0.23149, abs=2e-4)
 
 
 def test_resistor_without_length_fails():

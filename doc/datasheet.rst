@@ -377,7 +377,7 @@ code one clock later, so the trimmed VREF follows RSTB by 18 to 19 clocks
 of the 1 MHz clock (power-up curve under Curves).
 
 Whatever the order of the supplies, RSTB stays low until both are up: with
-VDDL absent (below about 0.8 V) the hold is held off, the trim block keeps
+VDDL absent (below about 1.29 V) the hold is held off, the trim block keeps
 its switches at code 00H from the VDD side, and a VDDL that arrives after
 VDD gives the loader a reset of its own. Before its first rise RSTB peaks
 at 0.053 V at most, with VDDL before, with and after VDD.
@@ -421,23 +421,64 @@ Reset conditions
 
 RSTB rises when all of these hold:
 
-- the comparator reads VDD above its rising threshold (1.68 V nominal), against a tap of a 20 Mohm string on VREF;
+- the comparator reads VDD above its rising threshold (1.68 V nominal), against a tap of a 5 Mohm string on VREF;
 - REG is high: the core carries current, it has formed (INB - EMIT above n VT ln 2), the loop balances (INB - INA above about -23 mV) and the amplifier's first stage has swing left (VPB at least n VT ln 2 above a replica of its output stack);
-- a hold of 10 to 20 us has run out since the last of REG low, VDDL absent (below about 0.8 V) and VDD slewing faster than about 30 mV/us.
+- the collapse test reads VREF above its level, about 0.8 to 1.0 V over the corners (the test alone, schematic, VREF ramped at 10 mV/us);
+- VDDL is present: a tap of VDDL against VREF / 2 reads it absent below 1.28 to 1.30 V and present above 1.33 to 1.35 V;
+- a hold of 10 to 20 us has run out since the last of REG low, VREF collapsed, VDDL absent and VDD slewing faster than about 30 mV/us.
 
-The comparator only gates the release before the first rise, so slow ramps see the thresholds themselves. Once released, RSTB falls when the comparator reads VDD below its falling threshold (1.58 V nominal), when VDDL is lost, or when the core loses the comparator's tail current, and every such fall starts a full hold. The trim block holds its switches at code 00H from the VDD side while RELEASE is low, so the core sees 00H whatever the order of the supplies, and the loader sees a reset whenever VDDL arrives after VDD. The comparator's reference tap follows TRIM[5:2], rounded to the nearest group of eight codes, so that a loaded code moves the falling threshold by about 1 % at 27 C at most; the end taps are placed for the spread of the trim's effect over temperature.
+The comparator only gates the release before the first rise, so slow ramps see the thresholds themselves. Once released, RSTB falls when the comparator reads VDD below its falling threshold (1.60 V nominal), when VDDL is lost, or when the collapse test reads VREF below its level, and every such fall starts a full hold. The trim block holds its switches at code 00H from the VDD side while RELEASE is low, so the core sees 00H whatever the order of the supplies, and the loader sees a reset whenever VDDL arrives after VDD.
+
+A loaded code moves VREF by 0.19, 0.24 and 0.32 % a code at -40, 27 and 125 C, so the comparator's reference tap follows TRIM[5:2], rounded to the nearest group of eight codes. Each tap sits at 0.25 of VREF divided by the geometric middle of the ratio that its group gives over temperature, so the falling threshold with a code loaded stays within about 2.4 % of its 00H value.
+
+The collapse test does not share the core's bias. Two PNP branches fed from VREF (one unit, and eight units under 1.1 Mohm) balance where VREF = VEB + (RA / RB) VT ln 8, a level that does not fall with VREF, and a native pair biased from VDD through 20 Mohm reads them. Its load sources 0.55 of the tail, so a VREF too low to bias the branches reads as collapsed. While VREF is collapsed it also pulls VPB down through 4 Mohm, which restarts a core left in its zero-current state with VDD up. It is a coarse test: code loads and VREF's ordinary transients do not reach it.
+
+RSTB is driven from VDDL by a PMOS that both the VDDL-side and the VDD-side inverses of RELEASE must turn on, and pulled down by an NMOS from either side, so it follows RELEASE at any VDDL from 0.9 V. A 10 Mohm resistor pulls RSTB down when neither supply drives it (0.18 uA from VDDL while RSTB is high).
+
+What a high RSTB means
+~~~~~~~~~~~~~~~~~~~~~~
+
+While RSTB is high, VREF is within 1 % of its expected value (the settled value at code 00H until the code loads, the trimmed value from 2 us after the load), except for at most 2 us at a stretch and while VDD moves faster than 0.2 V/us (and 2 us after), and it is never more than 10 % off for more than 2 us, whatever the supply does. The brown-out testbench judges this over the whole of each of its runs, and the collapse testbench with VREF shorted and with the core forced to its zero-current state after release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Condition
+     - Limit
+     - Worst
+   * - brownout_valid
+     - RSTB high with VREF outside 1 %, VDD slopes above 0.2 V/us and 2 us after left out
+     - 2 us
+     - @VALID@ us
+   * - brownout_collapse
+     - RSTB high with VREF outside 10 %, nothing left out
+     - 2 us
+     - @COLLAPSE@ us
+   * - collapse_reset
+     - RSTB high with VREF outside 10 %, VREF shorted for 10 us, then VPB held at VDD for 10 us
+     - 2 us
+     - @COLLAPSEB@ us
+   * - brownout_vddl_follow
+     - RELEASE falling to RSTB below half of VDDL, VDDL dipped to 0.9 V for 20 us
+     - 1 us
+     - @FOLLOW@
+   * - brownout_hysteresis_1f_slow, _20_slow
+     - hysteresis with code 1FH or 20H loaded, VDD at 1 mV/us
+     - 30 to 120 mV
+     - @SLOW@
 
 Brown-out
 ---------
 
 Once released, RSTB falls when VDD drops below the falling threshold, when
-VDDL is lost, or when the core loses the comparator's tail current. The
-loader clears TRIM at once, so the core is back at code 00H before VREF
-can follow a collapsing supply, and every fall starts a full hold. When the
-supply returns, RSTB rises again only through the same conditions as at
-power-up, and the loader reads the memory again. The comparator's reference
-tap follows TRIM[5:2], rounded to the nearest group of eight codes, so that
-a loaded code moves the falling threshold by about 1 % at 27 C at most.
+VDDL is lost, or when VREF collapses. The loader clears TRIM at once, so the
+core is back at code 00H, and every fall starts a full hold. When the supply
+returns, RSTB rises again only through the same conditions as at power-up,
+and the loader reads the memory again. The brown-out testbench runs code 1FH
+and code 20H through fast dips to 1.45 and 1.5 V, a 185 mV/us recovery and
+ramps at 4 mV/us and 1 mV/us across the thresholds, and the supply orders
+with a VDDL dip to 0.9 V for 20 us.
 
 Trim
 ----

@@ -717,3 +717,15 @@ the bypass let go with VPB at 0.76 V, where MPOUT at -40 C carries only
 VREF is low, and the core forms again 42 us after the forcing. Through
 1 Mohm the same kick raised VREF's peak on the 10 us ramp to 5.5 V at
 ss_cold from 2.78 to 3.17 V; through 4 Mohm the peak is 2.63 V.
+
+Logic-supply detector
+---------------------
+
+The first detector against VREF / 2 lagged by up to 29 mV at its tap on a
+5 mV/us ramp at 5.5 V, because its first stage slewed into an 8 um2 gate;
+the second stage's PMOS is now 1 by 1 um. Its bias device on VPB cost 1.1 dB
+of rejection at ss_cold, 1.8 V, through its gate area, and a 0.42 by 2 um
+device brings it back within 0.2 dB. Every copy of VPB repeats a load on
+VREF, so the 10 Mohm reference divider first cost about 0.18 uA more than
+its own current; at 20 Mohm the detector adds about 0.4 uA from VDD at tt,
+3.3 V (powerup testbench, supply_current 21.41 against 21.13 uA).

@@ -290,22 +290,36 @@ trim as schematics) unless the row says otherwise.
      - On the dip from 3.3 to 1.45 V in 2 us VREF fell to 0.18 V with RSTB
        high.
      - serious
-     - The fall no longer couples VREF down through the compensation. In
-       the brown-out runs VREF stays within 0.67 % on the 100 mV/us fall
-       with RSTB high. REG's fail-safe test and the validity rows over the
-       whole waveform are not built yet.
-     - signoff/pending (reset_validity)
+     - The fall no longer couples VREF down through the compensation. The
+       reset block has a collapse test with its own bias: two PNP branches
+       fed from VREF balance at about 0.8 to 1.0 V, a pair biased from VDD
+       through 20 Mohm reads them, and a collapsed VREF clears the release
+       latch and pulls VPB down to restart the core. Over the brown-out
+       runs RSTB is never high with VREF outside 1 % for more than
+       @VALID@ us (slopes above 0.2 V/us left out) or outside 10 % for more
+       than @COLLAPSE@ us. With VREF shorted or the core forced to zero current
+       after release, RSTB falls within @RESET@ us.
+     - brownout_valid, brownout_collapse, collapse_reset, fault
+       fault_collapse_latch
    * - H12
      - Hysteresis with code 1FH shrank to 15 mV at 125 C, VDD at 0.65 mV/us.
      - serious
-     - Not built yet; the rows at 4 mV/us read 35.4 mV at worst.
-     - signoff/pending (reset_validity)
+     - Each tap sits at 0.25 of VREF over the geometric middle of the ratio
+       that its group of codes gives over -40 to 125 C, the end taps for
+       codes 1FH and 20H alone, and the base hysteresis went from about 97
+       to 73 mV. At 1 mV/us with a loaded code: @SLOW@.
+     - brownout_hysteresis_1f_slow, brownout_hysteresis_20_slow,
+       por_hysteresis
    * - H13, H14
      - RSTB stayed at a dipped VDDL for 20 us, the VDDL-present detector
-       trips at 0.8 to 1.0 V, and RSTB has no pull-down of its own.
+       tripped at 0.8 to 1.0 V, and RSTB had no pull-down of its own.
      - serious, minor
-     - Not built yet.
-     - signoff/pending (reset_validity)
+     - A tap of VDDL is compared with VREF / 2, so VDDL reads absent below
+       1.28 to 1.30 V and present above 1.33 to 1.35 V at every corner and
+       supply. A VDD-domain inverter on RELEASE pulls RSTB down, and RSTB
+       has a 10 Mohm pull-down. In the dip to 0.9 V RSTB falls within
+       @FOLLOW@ of RELEASE.
+     - brownout_vddl_follow, brownout_reload, brownout_valid
    * - H15
      - Before the loop takes over VREF follows VDD, 2.44 V at ss_cold on
        the 10 us ramp to 5.5 V.
@@ -325,6 +339,20 @@ trim as schematics) unless the row says otherwise.
        stretch goal, and the 0.93 V/us falls are left to the collapse
        tier of the validity rows. The worst point now gives 72 ns.
      - supply_rejection, psrr (stretch, 30.7 dB at ss_cold)
+   * - W3
+     - A 1 % test of REG cannot be built and would trip on every code load.
+     - serious
+     - The collapse test is coarse (about 0.8 to 1.0 V) and does not test
+       accuracy. Code loads do not trip it: no reload is missed in any
+       brown-out or power-up run.
+     - brownout_reload, collapse_reset
+   * - W4
+     - A detector of 5 V thresholds has no room for a 1.2 to 1.5 V window.
+     - serious
+     - The VDDL detector is referenced to VREF (1.28 to 1.35 V at every
+       corner); it is valid while VREF is, and the collapse test covers
+       the time when VREF is not.
+     - brownout_vddl_follow
    * - W5
      - The CI budget did not close with everything added.
      - serious

@@ -450,23 +450,23 @@ While RSTB is high, VREF is within 1 % of its expected value (the settled value 
    * - brownout_valid
      - RSTB high with VREF outside 1 %, VDD slopes above 0.2 V/us and 2 us after left out
      - 2 us
-     - @VALID@ us
+     - 0.23 us
    * - brownout_collapse
      - RSTB high with VREF outside 10 %, nothing left out
      - 2 us
-     - @COLLAPSE@ us
+     - 0 us
    * - collapse_reset
      - RSTB high with VREF outside 10 %, VREF shorted for 10 us, then VPB held at VDD for 10 us
      - 2 us
-     - @COLLAPSEB@ us
+     - 1.41 (tt, ss_cold; ff_hot gave no value) us
    * - brownout_vddl_follow
      - RELEASE falling to RSTB below half of VDDL, VDDL dipped to 0.9 V for 20 us
      - 1 us
-     - @FOLLOW@
+     - 0.84 ns
    * - brownout_hysteresis_1f_slow, _20_slow
      - hysteresis with code 1FH or 20H loaded, VDD at 1 mV/us
      - 30 to 120 mV
-     - @SLOW@
+     - 36.5 to 109.4 mV
 
 Brown-out
 ---------

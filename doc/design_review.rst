@@ -296,9 +296,11 @@ trim as schematics) unless the row says otherwise.
        through 20 Mohm reads them, and a collapsed VREF clears the release
        latch and pulls VPB down to restart the core. Over the brown-out
        runs RSTB is never high with VREF outside 1 % for more than
-       @VALID@ us (slopes above 0.2 V/us left out) or outside 10 % for more
-       than @COLLAPSE@ us. With VREF shorted or the core forced to zero current
-       after release, RSTB falls within @RESET@ us.
+       0.23 us (slopes above 0.2 V/us left out) or outside 10 % for more
+       than 0 us. With VREF shorted or the core forced to zero current
+       after release, RSTB falls within 1.5 us (tt and ss_cold; the ff_hot run
+       settled on a false solution before the forcing). Figures of H11 to
+       W4 come from the clean-clone run of 5677c8a.
      - brownout_valid, brownout_collapse, collapse_reset, fault
        fault_collapse_latch
    * - H12
@@ -307,7 +309,7 @@ trim as schematics) unless the row says otherwise.
      - Each tap sits at 0.25 of VREF over the geometric middle of the ratio
        that its group of codes gives over -40 to 125 C, the end taps for
        codes 1FH and 20H alone, and the base hysteresis went from about 97
-       to 73 mV. At 1 mV/us with a loaded code: @SLOW@.
+       to 73 mV. At 1 mV/us with a loaded code: 36.5 to 109.4 mV over the corners.
      - brownout_hysteresis_1f_slow, brownout_hysteresis_20_slow,
        por_hysteresis
    * - H13, H14
@@ -318,7 +320,7 @@ trim as schematics) unless the row says otherwise.
        1.28 to 1.30 V and present above 1.33 to 1.35 V at every corner and
        supply. A VDD-domain inverter on RELEASE pulls RSTB down, and RSTB
        has a 10 Mohm pull-down. In the dip to 0.9 V RSTB falls within
-       @FOLLOW@ of RELEASE.
+       1 ns of RELEASE.
      - brownout_vddl_follow, brownout_reload, brownout_valid
    * - H15
      - Before the loop takes over VREF follows VDD, 2.44 V at ss_cold on

@@ -57,6 +57,12 @@ Every figure below is the worst over the corners tt, ss_cold and ff_hot, from on
 | brownout_release (own) | at most 1 % | 0.089 % | ff_hot | brownout | extracted | met |
 | brownout_reload (own) | 0 | 0 | every corner | brownout | extracted | met |
 | supply_order_reset (own) | at most 0.2 V | 0.053 V | ss_cold | brownout | extracted | met |
+| brownout_valid (own) | at most 2 us | 0.23 us | ff_hot, code 20H | brownout | extracted (run of 5677c8a) | met |
+| brownout_collapse (own) | at most 2 us | 0 us | every corner | brownout | extracted (run of 5677c8a) | met |
+| brownout_hysteresis_1f_slow, _20_slow (own) | 30 to 120 mV | 36.5 to 109.4 mV | ss_cold and ff_hot | brownout | extracted (run of 5677c8a) | met |
+| brownout_vddl_follow (own) | at most 1 us | 0.84 ns | ss_cold | brownout | extracted (run of 5677c8a) | met |
+| collapse_reset (own) | at most 2 us | 1.41 us | ss_cold; no value at ff_hot | collapse | extracted (run of 5677c8a) | pending |
+| brownout_reload (own), run of 5677c8a | 0 | 1 | tt and ff_hot, slow 20H run | brownout | extracted | pending |
 | model_agreement | at most 4 mV | 1.58 mV | tt | model | model | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | once | logic | logic | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 96.88 ns, 0.11 ns | slow (setup), fast (hold) | flow | flow | met |
@@ -66,6 +72,8 @@ The amplifier's dominant capacitor (7.2 pF through 35 kohm) sits between VPB and
 The drawn core has no DRC error in KLayout's deck or Magic's full rules and matches its schematic (117 devices, 9 ports), with an area of 38994 um2 and 1780 fF of wiring capacitance in the simulated netlist, of which about 320 fF is Magic's count of the MIM plates' own overlap. At 3.3 V and 27 C the typical part draws 21.1 uA, and the loaded code is 5 at tt and ff_hot and 4 at ss_cold (target 1.219 V). Over 30 mismatch samples at tt the trimmed error over supply and temperature is 12.55 mV at mean plus 3 sigma against 24.2 mV (`make trimmed-mismatch` on revision 72eb338, schematic, before the core was drawn and before the compensation to VDD; recorded in `doc/error_budget.rst`). The four planted faults (the start-up diode drawn as an enhancement device, a trim branch with one string fewer, the loader's wait one clock short, the R1 joint cut in the layout) are each caught by their row or by LVS. `signoff/pending` lists the parts not built yet, and the two unmet goals (the VREF peak before release and the stretch rejection), and both configurations end `SIGNOFF PASS`.
 
 ### CI time
+
+The clean-clone run of 5677c8a, which adds the reset block's collapse test, logic-supply detector and new taps with the brown-out testbench's validity runs and the collapse testbench, took 32 min 58 s and 174.2 CPU minutes with another worker's simulations sharing the machine for part of it, over the budget (`signoff/pending`, ci_budget), and ended `SIGNOFF FAIL` on brownout_reload and collapse_reset, which now stand in `signoff/pending`. The table below is the run of 1d6b4fe.
 
 Measured by `/usr/bin/time -v bash .ci/run` on a clean clone of revision 1d6b4fe with an empty HOME, on this 8-core machine with nothing else running: 21 min 0 s of wall time and 133.7 CPU minutes (user plus system) against the budget of 150, with both verdicts `SIGNOFF PASS`. The trim testbench went from 67.1 to 42.4 CPU minutes against the run of a395303 (159.1 CPU minutes in all), because a code is held longer only after a carry and the time-step tolerance is 20 (`doc/design_notes.rst`, code reads after a carry). A testbench's CPU minutes below are the sum of its runs' durations in that run, each run one single-threaded process on one core; they add up to 134.9, a little more than the measured total because a duration also counts the time a run waits for a core.
 

@@ -407,7 +407,7 @@ at 0.053 V at most, with VDDL before, with and after VDD.
      - powerup
    * - RSTB falls
      - VDD falling at 4 mV/us, code 00H
-     - about 1.58 V
+     - about 1.60 V
      - por, brownout
 
 Before the loop takes over, VREF follows the supply while the start-up pulls

@@ -144,11 +144,15 @@ def logic_level(table, name, nominal):
     return [value * nominal / max(supply, LOGIC_FLOOR) for value, supply in zip(table[name], table["vddl"])]
 
 
+def words_of(bits, nominal):
+    """The word that six sampled trim bits show at each sample, against half the nominal VDDL."""
+    return [sum(1 << bit for bit, values in enumerate(bits) if values[index] > nominal / 2)
+            for index in range(len(bits[0]))]
+
+
 def trim_words(table, nominal):
     """The word on the trim bits at every sample."""
-    bits = [logic_level(table, name, nominal) for name in BITS]
-    return [sum(1 << bit for bit, values in enumerate(bits) if values[index] > nominal / 2)
-            for index in range(len(table["time"]))]
+    return words_of([logic_level(table, name, nominal) for name in BITS], nominal)
 
 
 def first_read_level(table, nominal):
@@ -250,7 +254,7 @@ def longest_invalid(table, nominal, code, untrimmed, trimmed, tolerance, skip_fa
     vref = resample(times, table["vref"], grid)
     rstb = resample(times, logic_level(table, "rstb", nominal), grid)
     bits = [resample(times, logic_level(table, name, nominal), grid) for name in BITS]
-    words = [sum(1 << bit for bit, values in enumerate(bits) if values[index] > nominal / 2) for index in range(len(grid))]
+    words = words_of(bits, nominal)
     word = code_to_word(code)
     span = max(1, round(SLOPE_SPAN / GRID))
 

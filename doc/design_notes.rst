@@ -729,3 +729,26 @@ device brings it back within 0.2 dB. Every copy of VPB repeats a load on
 VREF, so the 10 Mohm reference divider first cost about 0.18 uA more than
 its own current; at 20 Mohm the detector adds about 0.4 uA from VDD at tt,
 3.3 V (powerup testbench, supply_current 21.41 against 21.13 uA).
+
+Reset comparator speed and taps
+-------------------------------
+
+The comparator answered a fall at 1 mV/us after 4.0 to 4.7 us, because its
+first stage, at full gain and with the wide pair's drain capacitance, crossed
+its linear range slowly. A smaller pair (W20 L2), a one-unit tail, a 7 Mohm
+resistor that holds the first stage's gain near 100 and a small, rebalanced
+second stage bring it to 0.6 to 1.4 us. Hysteresis read 10 to 15 mV higher at
+4 mV/us than at 1 mV/us, because VDD coupled into the 20 Mohm taps through the
+switch gates and the pair and the pair's gate-drain charge loaded the sense
+node; the 5 Mohm string and the gain limit cut the gap to 4 to 6 mV. At 125 C
+the 20 Mohm string's taps also read 0.4 % low from leakage (0.04 % at 5 Mohm).
+A W10 L1 pair raised the rising threshold's sigma to 24.5 mV; W20 L2 with a
+W10 L16 mirror gives about 17 mV. Dropping the stacked bias for one unit copy
+cost 0.7 dB of supply rejection, so the stack stays with a 2:1 tail mirror.
+Codes 1FH and 20H fit 30 to 120 mV at 1 mV/us, but groups of eight codes
+cannot hold every code: codes -30, -29 and -21 are estimated at 25 to 29 mV at
+ss_cold from a linear fit of the runs (schematic reset block). In one
+mismatch sample (tt, sample 9) a short tap segment settled on a false
+solution of the resistor model at 620 V; segments drawn as three parallel
+stripes of three times the length avoid it on branch comparator (955cc9d),
+which is not yet merged.

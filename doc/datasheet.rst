@@ -236,21 +236,21 @@ where the row is marked so; typical is tt.
      - %
    * - Rising reset threshold
      - VDD at 1 mV/us, 3 sigma
-     - 1.595
+     - withdrawn
      -
-     - 1.727
+     - withdrawn
      - V
    * - Reset hysteresis
      - VDD at 1 mV/us, 3 sigma
-     - 91.4
+     - withdrawn
      -
-     - 101.8
+     - withdrawn
      - mV
    * - Reset hysteresis with a code loaded
      - 1FH / 20H, VDD at 4 mV/us
-     - 35.4 / 39.4
+     - withdrawn
      -
-     - 108.5 / 107.3
+     - withdrawn
      - mV
    * - Start-up from the zero-current state
      - 1.55, 2.5, 3.3 and 5.5 V
@@ -306,6 +306,11 @@ where the row is marked so; typical is tt.
      -
      - 1.58
      - mV
+
+The three reset rows are withdrawn. The reset block changed after 1d6b4fe
+(collapse test, restart kick, logic-supply detector, taps, reference string
+and hysteresis), and the run of 5677c8a, which met these rows on the present
+reset block, did not keep their figures.
 
 Supply rejection and noise
 --------------------------

@@ -180,18 +180,27 @@ XRKICK VPB kick VSS sky130_fd_pr__res_xhigh_po w=0.35 l=540 ; 4 mohm, about 0.25
 XMCIP vref_ok vref_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
 XMCIN vref_ok vref_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* hold restart, restart = not (reg and present and quiet and release_n and vref_ok)
+* delayed release
+* the timer is emptied only after the latch holds by itself. Taken from release_n, the restart turned on
+* one pmos threshold below VDD, long before the latch had set, emptied the timer under it and withdrew
+* the set, so that at 5.5 V the latch and the timer oscillated and RSTB never rose
+XRRD RELEASE release_slow VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm
+XCRD release_slow VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, about 0.3 us with XRRD, ten times the slowest set
+XMI7P release_late_n release_slow VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, full swing
+XMI7N release_late_n release_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold restart, restart = not (reg and present and quiet and release_late_n and vref_ok)
 * the timer is also held empty while released, so that every clearing of the latch starts a full hold.
 * A release cleared by the comparator would otherwise come back at once, before the 00h reference settles
 XMRP1 restart REG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRP2 restart present VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRP3 restart quiet VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRP4 restart release_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRP4 restart release_late_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRP5 restart vref_ok VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRN1 restart REG restart_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; five in series, about four times the inverter width
 XMRN2 restart_1 present restart_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRN3 restart_2 quiet restart_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRN4 restart_3 release_n restart_4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN4 restart_3 release_late_n restart_4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRN5 restart_4 vref_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold timer
@@ -258,6 +267,7 @@ Cwire_restart restart VSS 2f
 Cwire_hold_drive hold_drive VSS 2f
 Cwire_release RELEASE VSS 3f
 Cwire_release_n release_n VSS 2f
+Cwire_release_late_n release_late_n VSS 2f
 Cwire_reset_low reset_low VSS 3f
 Cwire_rstb RSTB VSS 10f
 .ends

@@ -432,7 +432,7 @@ RSTB rises when all of these hold:
 - VDDL is present: a tap of VDDL against VREF / 2 reads it absent below 1.28 to 1.30 V and present above 1.33 to 1.35 V;
 - a hold of 10 to 20 us has run out since the last of REG low, VREF collapsed, VDDL absent and VDD slewing faster than about 30 mV/us.
 
-The comparator only gates the release before the first rise, so slow ramps see the thresholds themselves. Once released, RSTB falls when the comparator reads VDD below its falling threshold (1.60 V nominal), when VDDL is lost, or when the collapse test reads VREF below its level, and every such fall starts a full hold. The trim block holds its switches at code 00H from the VDD side while RELEASE is low, so the core sees 00H whatever the order of the supplies, and the loader sees a reset whenever VDDL arrives after VDD.
+The comparator only gates the release before the first rise, so slow ramps see the thresholds themselves. The hold is emptied about 0.3 us after RELEASE rises, through a delayed copy of RELEASE, so the release latch has set before the hold that gates it is withdrawn, and RELEASE rises exactly once before RSTB does (row release_single, time steps under 1 ns around each end of the hold). Once released, RSTB falls when the comparator reads VDD below its falling threshold (1.60 V nominal), when VDDL is lost, or when the collapse test reads VREF below its level, and every such fall starts a full hold. The trim block holds its switches at code 00H from the VDD side while RELEASE is low, so the core sees 00H whatever the order of the supplies, and the loader sees a reset whenever VDDL arrives after VDD.
 
 A loaded code moves VREF by 0.19, 0.24 and 0.32 % a code at -40, 27 and 125 C, so the comparator's reference tap follows TRIM[5:2], rounded to the nearest group of eight codes. Each tap sits at 0.25 of VREF divided by the geometric middle of the ratio that its group gives over temperature, so the falling threshold with a code loaded stays within about 2.4 % of its 00H value.
 

@@ -570,10 +570,8 @@ rising only at 65 us, 25 us after the code reached the pins, so the window
 at 50 to 60 us had read VREF at code 00H. In that run the hold timer ran
 out at about 33 and 49 us and emptied again each time without the release
 latch setting, with a 5 mV bump on VREF as it did; the third hold released.
-The likely path is the end of the hold kicking VPB through the timer's
-current copies, which restarts the hold, but it is not confirmed, and the
-circuit is unchanged: the release still comes, and no specification corner
-runs ss at 125 C. The trimmed testbench now puts the code on the pins at
+The cause was the hold restart withdrawing the latch's set (Release latch
+withdrawn by the hold restart, below). The trimmed testbench puts the code on the pins at
 80 us and averages VREF from 90 to 100 us, and it takes a point only if
 RSTB stays high from the code to the end of the window.
 
@@ -752,3 +750,24 @@ mismatch sample (tt, sample 9) a short tap segment settled on a false
 solution of the resistor model at 620 V; segments drawn as three parallel
 stripes of three times the length avoid it on branch comparator (955cc9d),
 which is not yet merged.
+
+Release latch withdrawn by the hold restart
+-------------------------------------------
+
+At ff_hot on the 10 us ramp to 5.5 V, with time steps of 1 ns, RELEASE rose
+and fell back 50 times from 34.6 us and RSTB had not risen by 70 us; with the
+release testbench's windows of fine steps it took 5 attempts after the
+power-up and 3 after a recovery from 1.5 V, and with the powerup testbench's
+0.2 us steps the latch set at some later attempt (schematic reset block).
+The hold restart took release_n as an input, and its PMOS turned the restart
+on about one threshold below VDD, near 4.4 V at 5.5 V, long before release_n
+was low enough for the latch to hold itself. The restart emptied the timer,
+waiting rose again and the latch's pull-down won, so RELEASE, the restart and
+the timer formed a loop with no clean set, widest at 5.5 V. The restart now
+reads release_late_n, an inverter on RELEASE through 2 Mohm and 0.2 pF, so the
+timer is emptied about 0.3 us after the latch has set. RELEASE then rises
+exactly once at tt, ss_cold and ff_hot at 1.8 and 5.5 V, after the power-up
+and after the recovery (release testbench, signoff sim). A release that the
+comparator clears within those 0.3 us leaves the timer full and returns
+without a new hold once VDD is back above the rising threshold; that takes a
+fall of VDD by the whole hysteresis within 0.3 us of the release.

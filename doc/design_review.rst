@@ -364,6 +364,12 @@ trim as schematics) unless the row says otherwise.
        (159.1 for a395303). The reset, trim and CURV-high additions are
        still to come.
      - README, CI time
+   * - H16
+     - At ff_hot on the 10 us ramp to 5.5 V the hold restart emptied the
+       timer before the release latch had set, so at fine steps RSTB never rose.
+     - serious
+     - The restart reads RELEASE delayed by about 0.3 us.
+     - release_single
 
 Crossed corners
 ---------------

@@ -9,8 +9,9 @@ from nitstay.whole import copy_logic, deck
 NOMINAL = 1.21
 START = 10e-6
 SETTLE_AFTER = 100e-6
-SAVED = ["vdd", "vref", "rstb", "nvm_read", "bypass", "supply"]
+SAVED = ["vdd", "vref", "rstb", "nvm_read", "bypass", "kick", "supply"]
 BYPASS = "@m.xtop.xcore.xstart.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]"
+KICK = "@m.xtop.xpor.xmkick.msky130_fd_pr__nfet_g5v0d10v5[id]"
 
 
 def stored_code():
@@ -44,9 +45,9 @@ def figures():
     # the logic supply comes up first
     text = deck(f"whole circuit power-up with the trim loader, code {code}", code,
                 [(0, 0), (START, 0), (START + tramp, vdd)], [(0, 0), (2e-6, vddl)], vddl, tstop,
-                ["v(vdd)", "v(vref)", "v(rstb)", "v(nvm_read)", "i(Vdd)", BYPASS],
-                ["v(vdd)", "v(vref)", "v(rstb)", "v(nvm_read)", "bypass", "supply"],
-                [("bypass", BYPASS), ("supply", "-i(Vdd)")])
+                ["v(vdd)", "v(vref)", "v(rstb)", "v(nvm_read)", "i(Vdd)", BYPASS, KICK],
+                ["v(vdd)", "v(vref)", "v(rstb)", "v(nvm_read)", "bypass", "kick", "supply"],
+                [("bypass", BYPASS), ("kick", KICK), ("supply", "-i(Vdd)")])
     run_deck(directory, "powerup", text)
     wave = read_table(directory / "wave.txt", SAVED)
     times = wave["time"]
@@ -79,6 +80,7 @@ def figures():
         "formed_pct": 100 * abs(at_release - untrimmed) / untrimmed,
         "vref_peak_v": peak_before(times, wave["vref"], releases[0]),
         "bypass_na": 1e9 * abs(average("bypass")),
+        "kick_na": 1e9 * abs(average("kick")),
         "idd_ua": 1e6 * average("supply"),
     }
 

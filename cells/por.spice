@@ -173,12 +173,17 @@ XMCPD collapse_pgate collapse_pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=
 XMCPS vref_low collapse_pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5.5 L=4 ad=1.6 as=1.6 pd=11.08 ps=11.08
 XMCA VDD collapse_a collapse_tail VSS sky130_fd_pr__nfet_05v0_nvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2, each mv of offset moves the level by about 7 mv
 XMCB vref_low collapse_b collapse_tail VSS sky130_fd_pr__nfet_05v0_nvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xmca
-* restart kick: while VREF is collapsed, pull VPB down as the start-up bypass does, because a core held
-* at zero current with VDD up kept formed high and its start-up off (vref 0.18 V, ss cold)
-XMKICK kick vref_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for low leakage once off
-XRKICK VPB kick VSS sky130_fd_pr__res_xhigh_po w=0.35 l=540 ; 4 mohm, about 0.25 ua from vpb at 1.8 V
 XMCIP vref_ok vref_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
 XMCIN vref_ok vref_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* restart kick: while VREF is collapsed, pull VPB down as the start-up bypass does, because a core held
+* at zero current with VDD up kept formed high and its start-up off (vref 0.18 V, ss cold).
+* The kick takes a full-swing level, because vref_low rests near 0.5 V while VREF is good and
+* opened the kick by up to 16 nA at 125 C
+XMKIP kick_on vref_ok VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
+XMKIN kick_on vref_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKICK kick kick_on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for low leakage once off
+XRKICK VPB kick VSS sky130_fd_pr__res_xhigh_po w=0.35 l=540 ; 4 mohm, about 0.25 ua from vpb at 1.8 V
 
 * delayed release
 * the timer is emptied only after the latch holds by itself. Taken from release_n, the restart turned on
@@ -263,6 +268,7 @@ Cwire_decide decide VSS 2f
 Cwire_quiet quiet VSS 2f
 Cwire_vddl_low vddl_low VSS 2f
 Cwire_vref_low vref_low VSS 2f
+Cwire_kick_on kick_on VSS 2f
 Cwire_restart restart VSS 2f
 Cwire_hold_drive hold_drive VSS 2f
 Cwire_release RELEASE VSS 3f

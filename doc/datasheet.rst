@@ -436,7 +436,7 @@ The comparator only gates the release before the first rise, so slow ramps see t
 
 A loaded code moves VREF by 0.19, 0.24 and 0.32 % a code at -40, 27 and 125 C, so the comparator's reference tap follows TRIM[5:2], rounded to the nearest group of eight codes. Each tap sits at 0.25 of VREF divided by the geometric middle of the ratio that its group gives over temperature, so the falling threshold with a code loaded stays within about 2.4 % of its 00H value.
 
-The collapse test does not share the core's bias. Two PNP branches fed from VREF (one unit, and eight units under 1.1 Mohm) balance where VREF = VEB + (RA / RB) VT ln 8, a level that does not fall with VREF, and a native pair biased from VDD through 20 Mohm reads them. Its load sources 0.55 of the tail, so a VREF too low to bias the branches reads as collapsed. While VREF is collapsed it also pulls VPB down through 4 Mohm, which restarts a core left in its zero-current state with VDD up. It is a coarse test: code loads and VREF's ordinary transients do not reach it.
+The collapse test does not share the core's bias. Two PNP branches fed from VREF (one unit, and eight units under 1.1 Mohm) balance where VREF = VEB + (RA / RB) VT ln 8, a level that does not fall with VREF, and a native pair biased from VDD through 20 Mohm reads them. Its load sources 0.55 of the tail, so a VREF too low to bias the branches reads as collapsed. While VREF is collapsed it also pulls VPB down through 4 Mohm, which restarts a core left in its zero-current state with VDD up. The kick's switch takes a full-swing logic level that is at VSS while VREF is good, so like the start-up bypass it carries no current in steady state (row restart_kick_off). It is a coarse test: code loads and VREF's ordinary transients do not reach it.
 
 RSTB is driven from VDDL by a PMOS that both the VDDL-side and the VDD-side inverses of RELEASE must turn on, and pulled down by an NMOS from either side, so it follows RELEASE at any VDDL from 0.9 V. A 10 Mohm resistor pulls RSTB down when neither supply drives it (0.18 uA from VDDL while RSTB is high).
 

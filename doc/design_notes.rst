@@ -771,3 +771,19 @@ and after the recovery (release testbench, signoff sim). A release that the
 comparator clears within those 0.3 us leaves the timer full and returns
 without a new hold once VDD is back above the rising threshold; that takes a
 fall of VDD by the whole hysteresis within 0.3 us of the release.
+
+Restart kick on in steady state
+-------------------------------
+
+The restart kick took its gate from vref_low, the collapse test's analogue
+output, which rests at 0.46 to 0.59 V while VREF is good because the test's
+native pair holds its tail up. At 125 C that is near the threshold of a 5 V
+NMOS, so the kick drew 15.96 nA from VPB at ff_hot, 1.8 V, against the 5 nA
+that the start-up bypass is allowed (powerup testbench, code 05H, 10 us ramp).
+On VPB, the first stage's output, that conductance cost 26 dB of loop gain at
+1 kHz and moved VREF by up to 7.6 mV with temperature and process. The kick
+now takes kick_on, an inverter on vref_ok, which is at VSS while VREF is good:
+0.019 and 0.020 nA at ff_hot, 1.8 and 5.5 V, and VREF at ff_hot 5.5 V moves
+from 1.2210 to 1.2158 V with code 05H (signoff sim, schematic reset block).
+The kick still restarts the zero-current state: the collapse testbench resets
+within 0.40 to 1.35 us and releases again at every corner.

@@ -370,6 +370,12 @@ trim as schematics) unless the row says otherwise.
      - serious
      - The restart reads RELEASE delayed by about 0.3 us.
      - release_single
+   * - H17
+     - The restart kick's gate rested on vref_low, about 0.5 V while VREF was
+       good, so at 125 C it drew up to 16 nA from VPB.
+     - minor
+     - The kick takes a full-swing inverse of vref_ok.
+     - restart_kick_off
 
 Crossed corners
 ---------------

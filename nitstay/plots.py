@@ -12,6 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from nitstay.powerup import SAVED as POWERUP_SIGNALS  # noqa: E402
 from nitstay.trimpost import code_sweep  # noqa: E402
 from nitstay.waveform import read_table  # noqa: E402
 
@@ -83,7 +84,7 @@ def vref_supply(spec, output):
 
 def powerup(spec, output):
     folder = spec / "powerup" / "tt_tramp_1e-05_vdd_3.3"
-    wave = read_table(folder / "wave.txt", ["vdd", "vref", "rstb", "nvm_read", "bypass", "supply"])
+    wave = read_table(folder / "wave.txt", POWERUP_SIGNALS)
     plot, axes = figure()
     times = [t * 1e6 for t in wave["time"]]
     for name, label in (("vdd", "VDD"), ("vref", "VREF"), ("rstb", "RSTB"), ("nvm_read", "NVM read")):

@@ -133,7 +133,7 @@ Electrical characteristics
 --------------------------
 
 Figures come from one run of ``.ci/run`` on a clean clone of revision
-1d6b4fe, with the drawn core's extracted netlist and the reset and trim blocks
+30389a3, with the drawn core's extracted netlist and the reset and trim blocks
 as schematics (signoff's own table calls these rows "on the schematic",
 because not every block is drawn), and the noise figures from ``make noise``
 in the same run. Minimum and maximum are over the corners tt, ss_cold and
@@ -153,19 +153,19 @@ where the row is marked so; typical is tt.
    * - VREF error after trim, from 1.21 V
      - trimmed at 27 C, 3.3 V; 1.8 to 5.5 V, -40 to 125 C
      -
-     - 0.863
-     - 0.863
+     - 0.859
+     - 0.904
      - %
    * - VREF error after power-up with the stored code
      - ramps of 10 and 300 us to 1.8 and 5.5 V, loader in the loop
      -
-     - 0.81
-     - 0.87
+     - 0.86
+     - 0.86
      - %
    * - VREF drift after trim (stretch)
      - 3.3 V, box method, tt
      -
-     - 27.7
+     - 27.6
      -
      - ppm/C
    * - VREF at code 00H
@@ -177,49 +177,49 @@ where the row is marked so; typical is tt.
    * - Line regulation
      - 1.8 to 5.5 V, DC
      -
-     - 0.79
-     - 1.16
+     - 0.76
+     - 1.44
      - mV
    * - Regulation at low supply
      - 1.8 down to 1.55 V, DC
      -
-     - 0.33
-     - 0.52
+     - 0.35
+     - 0.54
      - mV
    * - Supply rejection
      - 100 kHz, code 00H, 1.8, 3.3 and 5.5 V
      - 26.9
-     - 33.9
+     - 34.5
      -
      - dB
    * - Supply rejection (stretch, unmet)
      - 100 kHz, code 00H, each corner's own supply
-     - 30.7
-     - 33.9
+     - 30.2
+     - 34.5
      -
      - dB
    * - VREF noise density
      - 10 Hz / 1 kHz / 100 kHz, code 00H
      -
-     - 16.1 / 1.73 / 0.66
-     - 16.1 / 1.73 / 0.71
+     - 20.9 / 2.19 / 0.67
+     - 20.9 / 2.19 / 0.69
      - uV/rtHz
    * - VREF noise
      - 10 Hz to 100 kHz, code 00H
      -
-     - 254
-     - 263
+     - 283
+     - 283
      - uV rms
    * - Supply current
      - 3.3 V, 27 C
      -
-     - 21.1
+     - 23.0
      -
      - uA
    * - Loop phase margin
      - 1.8, 3.3 and 5.5 V, VREF with 2 pF and 1 Mohm
-     - 62.5
-     - 64.2
+     - 60.7
+     - 63.4
      -
      - deg
    * - Trim step
@@ -236,57 +236,57 @@ where the row is marked so; typical is tt.
      - %
    * - Rising reset threshold
      - VDD at 1 mV/us, 3 sigma
-     - withdrawn
+     - 1.607
      -
-     - withdrawn
+     - 1.731
      - V
    * - Reset hysteresis
      - VDD at 1 mV/us, 3 sigma
-     - withdrawn
+     - 61.1
      -
-     - withdrawn
+     - 76.9
      - mV
    * - Reset hysteresis with a code loaded
      - 1FH / 20H, VDD at 4 mV/us
-     - withdrawn
+     - 43.0 / 43.5
      -
-     - withdrawn
+     - 113.0 / 114.4
      - mV
    * - Start-up from the zero-current state
      - 1.55, 2.5, 3.3 and 5.5 V
      -
-     - 12.0
-     - 21.9
+     - 10.7
+     - 18.8
      - us
    * - Start-up with 3-sigma amplifier offset
      - 1.8 V, either sign
      -
      -
-     - 17.1
+     - 14.8
      - us
    * - VREF settling
      - 100 us after VDD crosses 1.8 V, against the final trimmed value
      -
      -
-     - 0.093
+     - 0.106
      - %
    * - VREF settling with code 1FH or 20H stored
      - 300 us ramp to 5.5 V, as above
      -
      -
-     - 0.153
+     - 0.197
      - %
    * - VREF error when RSTB rises
      - against VREF settled at code 00H
      -
      -
-     - 0.057
+     - 0.084
      - %
    * - VREF peak before RSTB first rises
      - 10 us ramp to 5.5 V / 300 us ramps
      -
-     - 2.68 / 1.24
-     - 2.78 / 1.34
+     - 2.58 / 1.27
+     - 2.61 / 1.34
      - V
    * - Start-up path current in steady state
      - 1.8 and 5.5 V
@@ -294,11 +294,17 @@ where the row is marked so; typical is tt.
      -
      - 0.036
      - nA
+   * - Restart kick current in steady state
+     - 1.8 and 5.5 V
+     -
+     -
+     - 0.020
+     - nA
    * - RSTB before its first rise
      - VDDL before, with and after VDD
      -
      -
-     - 0.053
+     - 0.011
      - V
    * - Model against transistors, VREF
      - 24 points of supply, temperature and code per corner (model)
@@ -306,11 +312,6 @@ where the row is marked so; typical is tt.
      -
      - 1.58
      - mV
-
-The three reset rows are withdrawn. The reset block changed after 1d6b4fe
-(collapse test, restart kick, logic-supply detector, taps, reference string
-and hysteresis), and the run of 5677c8a, which met these rows on the present
-reset block, did not keep their figures.
 
 Supply rejection and noise
 --------------------------
@@ -337,26 +338,27 @@ VREF/VDD at code 00H, from the psrr testbench in the run named above
      - 100 kHz
    * - tt
      - 1.8 / 3.3 / 5.5 V
-     - 64.4 / 79.9 / 59.0 dB
-     - 48.6 / 62.4 / 59.1 dB
-     - 27.7 / 33.9 / 34.4 dB
+     - 62.7 / 79.0 / 59.1 dB
+     - 48.1 / 66.7 / 59.9 dB
+     - 27.6 / 34.5 / 34.3 dB
    * - ss_cold
      - 1.8 / 3.3 / 5.5 V
-     - 62.0 / 74.5 / 61.3 dB
-     - 56.7 / 54.9 / 56.5 dB
-     - 30.7 / 30.8 / 31.3 dB
+     - 60.4 / 77.9 / 61.3 dB
+     - 52.7 / 59.3 / 60.6 dB
+     - 30.2 / 32.4 / 32.7 dB
    * - ff_hot
      - 1.8 / 3.3 / 5.5 V
-     - 68.6 / 77.5 / 56.0 dB
-     - 48.3 / 65.6 / 53.1 dB
-     - 26.9 / 36.5 / 33.8 dB
+     - 68.3 / 75.0 / 54.0 dB
+     - 48.1 / 61.2 / 53.6 dB
+     - 26.9 / 35.8 / 36.8 dB
 
 On a supply ramp VREF carries the slope times the rejection's time
 constant, VREF/VDD at 100 kHz divided by 2 pi 100 kHz: 72 ns at the worst
 point (ff_hot, 1.8 V), so that the 300 us ramp to 5.5 V moves VREF by about
 1.3 mV and a 100 mV/us ramp by about 7 mV. On the brown-out testbench's
-100 mV/us fall from 3.3 V, VREF moves by 0.67 % at most, in the first
-1.5 us of the fall, and by 0.51 % at most during the rest of it.
+100 mV/us fall from 3.3 V, VREF moves by 0.69 % at most, in the first
+1.5 us of the fall, and by 0.64 % at most during the rest of it (codes 1FH
+and 20H, every corner).
 
 The noise testbench (``benches/noise.sp``) runs ``.noise`` at code 00H from
 the operating point of a transient, at each corner's own supply. The kit's
@@ -367,7 +369,7 @@ The amplifier's, start-up's and reset's resistors stay silent, so the
 figures are low by their share. Below 1 kHz the input pair's flicker noise
 dominates, and the 10 Hz density moved between 7 and 24 uV/rtHz between two
 revisions that differed only in the zero resistor (``make noise``, extracted
-core); the figures in the table above are those of revision 1d6b4fe.
+core); the figures in the table above are those of revision 30389a3.
 
 Power-up and reset
 ------------------
@@ -385,7 +387,7 @@ Whatever the order of the supplies, RSTB stays low until both are up: with
 VDDL absent (below about 1.29 V) the hold is held off, the trim block keeps
 its switches at code 00H from the VDD side, and a VDDL that arrives after
 VDD gives the loader a reset of its own. Before its first rise RSTB peaks
-at 0.053 V at most, with VDDL before, with and after VDD.
+at 0.011 V at most, with VDDL before, with and after VDD.
 
 .. list-table::
    :header-rows: 1
@@ -396,11 +398,11 @@ at 0.053 V at most, with VDDL before, with and after VDD.
      - Source
    * - RSTB rises
      - 10 us ramp from 0 V to 1.8 to 5.5 V
-     - 26 to 46 us after the ramp starts
+     - 26 to 44 us after the ramp starts
      - powerup, every corner
    * - RSTB rises
      - 300 us ramp to 1.8 or 5.5 V
-     - at VDD = 1.67 to 2.19 V
+     - at VDD = 1.67 to 2.10 V
      - powerup, every corner
    * - code latched
      - after RSTB rises, 1 MHz clock
@@ -408,7 +410,7 @@ at 0.053 V at most, with VDDL before, with and after VDD.
      - logic testbench and powerup
    * - VREF within 1 % of its trimmed value
      - after VDD crosses 1.8 V, 300 us ramp to 5.5 V
-     - 100 us (0.093 % left at ss_cold, 0.153 % with code 1FH at ff_hot)
+     - 100 us (0.106 % left at ff_hot, 0.197 % with code 1FH at ff_hot)
      - powerup
    * - RSTB falls
      - VDD falling at 4 mV/us, code 00H
@@ -417,7 +419,7 @@ at 0.053 V at most, with VDDL before, with and after VDD.
 
 Before the loop takes over, VREF follows the supply while the start-up pulls
 VPB down against the compensation capacitor: on the 10 us ramp to 5.5 V it
-peaks at 2.78 V (ss_cold), 2.68 V (tt) and 2.58 V (ff_hot) before RSTB first
+peaks at 2.61 V (ss_cold), 2.58 V (tt) and 2.54 V (ff_hot) before RSTB first
 rises, and on the 300 us ramps at 1.34 V at most. RSTB is low meanwhile. The
 goal of 1.5 V is not met on the fast ramps (powerup testbench, vref_peak_v).
 
@@ -443,7 +445,7 @@ RSTB is driven from VDDL by a PMOS that both the VDDL-side and the VDD-side inve
 What a high RSTB means
 ~~~~~~~~~~~~~~~~~~~~~~
 
-While RSTB is high, VREF is within 1 % of its expected value (the settled value at code 00H until the code loads, the trimmed value from 2 us after the load), except for at most 2 us at a stretch and while VDD moves faster than 0.2 V/us (and 2 us after), and it is never more than 10 % off for more than 2 us, whatever the supply does. The brown-out testbench judges this over the whole of each of its runs, and the collapse testbench with VREF shorted and with the core forced to its zero-current state after release.
+The rows below are those of the run named under Electrical characteristics. While RSTB is high, VREF is within 1 % of its expected value (the settled value at code 00H until the code loads, the trimmed value from 2 us after the load), except for at most 2 us at a stretch and while VDD moves faster than 0.2 V/us (and 2 us after), and it is never more than 10 % off for more than 2 us, whatever the supply does. The brown-out testbench judges this over the whole of each of its runs, and the collapse testbench with VREF shorted and with the core forced to its zero-current state after release.
 
 .. list-table::
    :header-rows: 1
@@ -455,7 +457,7 @@ While RSTB is high, VREF is within 1 % of its expected value (the settled value 
    * - brownout_valid
      - RSTB high with VREF outside 1 %, VDD slopes above 0.2 V/us and 2 us after left out
      - 2 us
-     - 0.23 us
+     - 0 us
    * - brownout_collapse
      - RSTB high with VREF outside 10 %, nothing left out
      - 2 us
@@ -463,15 +465,15 @@ While RSTB is high, VREF is within 1 % of its expected value (the settled value 
    * - collapse_reset
      - RSTB high with VREF outside 10 %, VREF shorted for 10 us, then VPB held at VDD for 10 us
      - 2 us
-     - 1.41 (tt, ss_cold; ff_hot gave no value) us
+     - 1.28 us
    * - brownout_vddl_follow
      - RELEASE falling to RSTB below half of VDDL, VDDL dipped to 0.9 V for 20 us
      - 1 us
-     - 0.84 ns
+     - 0.85 ns
    * - brownout_hysteresis_1f_slow, _20_slow
      - hysteresis with code 1FH or 20H loaded, VDD at 1 mV/us
      - 30 to 120 mV
-     - 36.5 to 109.4 mV
+     - 36.7 to 110.7 mV
 
 Brown-out
 ---------
@@ -484,6 +486,13 @@ and the loader reads the memory again. The brown-out testbench runs code 1FH
 and code 20H through fast dips to 1.45 and 1.5 V, a 185 mV/us recovery and
 ramps at 4 mV/us and 1 mV/us across the thresholds, and the supply orders
 with a VDDL dip to 0.9 V for 20 us.
+
+A part with code 20H stored does not hold its release while VDD lies
+between the rising threshold and about 1.74 V, at every corner. The load switches the
+comparator's reference to the 20H tap about 140 ns before VREF has fallen by
+the code, so the comparator clears the release, the code returns to 00H, and
+the part releases and loads again after each hold (row brownout_reload,
+listed in ``signoff/pending``).
 
 Trim
 ----
@@ -549,7 +558,7 @@ Real-number model
 
 I / I00 is the branch current against that of code 00H at the same temperature. The pair's n rises with temperature and current as Q1 nears its knee current. res_xhigh_po loses its temperature coefficient in ngspice, so resistor_tc is 0 for agreement with the transistors. The kit's body value, -1.47e-3 per K, would raise the current by 17 % and VREF by 5.7 mV at 125 C, and lower VREF by 2.0 mV at -40 C (model, code 00H, 3.3 V), and the model carries it as a stated term.
 
-RSTB rises when the core has formed (form_us after VDD reaches 1.55 V), VDDL is above 0.8 V, the hold (hold_us) has run out since the last of a VDD rise faster than 30 mV/us, REG low and VDDL absent, and VDD is above VREF(00H) tap_0 / sense_rising. It falls when VDD drops below VREF(code) tap(code) / sense_falling, with the tap picked by (code + 4) >> 3, or when VDDL or the core is lost. The core sees code 00H until the release. The divider shares come from the resistor lengths in ``cells/por.spice`` by the kit's equations, which puts the thresholds at 1.672 V rising and 1.583 V falling for VREF at 1.2054 V. startup_us is the time from VDD crossing 1.8 V to the release, plus 19 periods of the 1 MHz clock: two for the loader's synchroniser, sixteen counted and up to one for the phase of the first edge.
+RSTB rises when the core has formed (form_us after VDD reaches 1.55 V), VDDL is above 0.8 V, the hold (hold_us) has run out since the last of a VDD rise faster than 30 mV/us, REG low and VDDL absent, and VDD is above VREF(00H) tap_0 / sense_rising. It falls when VDD drops below VREF(code) tap(code) / sense_falling, with the tap picked by (code + 4) >> 3, or when VDDL or the core is lost. The core sees code 00H until the release. The divider shares come from the resistor lengths in ``cells/por.spice`` by the kit's equations, which puts the thresholds at 1.672 V rising and 1.600 V falling for VREF at 1.2054 V. startup_us is the time from VDD crossing 1.8 V to the release, plus 19 periods of the 1 MHz clock: two for the loader's synchroniser, sixteen counted and up to one for the phase of the first edge.
 
 .. list-table::
    :header-rows: 1
@@ -600,21 +609,21 @@ The model then runs under Icarus (``benches/model/points.sv``) at every point. O
      - Worst point
      - CPU seconds
    * - tt
-     - 1.68
+     - 1.58
      - 5.5 V, 125 C, code 1FH
      - 42 to 47
    * - ss_cold
-     - 1.58
+     - 1.50
      - 5.5 V, 125 C, code 1FH
      - 44 to 46
    * - ff_hot
-     - 1.51
+     - 1.53
      - 5.5 V, 125 C, code 1FH
      - 42 to 43
 
-The figures come from ``signoff sim signoff/nitstay.toml model`` at each corner on revision 25bf0ad (extracted core, schematic reset and trim), the CPU time as user plus system from ``/usr/bin/time`` over two runs at each corner, two runs at a time. The worst point lies at the highest supply and temperature with code 1FH, where INB - INA grows with the code (0.11 mV at code 00H and 0.22 mV at code 1FH in the ff_hot fit run) and the line term, taken at code 00H, falls short.
+vref_err_mv and the worst point come from the clean-clone run of 30389a3 (extracted core, schematic reset and trim). The CPU seconds come from ``signoff sim signoff/nitstay.toml model`` at each corner on revision 25bf0ad, as user plus system from ``/usr/bin/time`` over two runs at each corner, two runs at a time. The worst point lies at the highest supply and temperature with code 1FH, where INB - INA grows with the code (0.11 mV at code 00H and 0.22 mV at code 1FH in the ff_hot fit run) and the line term, taken at code 00H, falls short.
 
-``make model-sweep`` runs the model alone with its defaults over 1.8 to 5.5 V, -40 to 125 C and all 64 codes, and writes ``build/model_sweep.txt``. One run on revision 25bf0ad picked code 5 as nearest the 1.219 V trim target at 27 C and 3.3 V, with a trimmed error of 0.875 % (10.59 mV) and 31.2 ppm/C of drift at 3.3 V. With the kit's resistor coefficient the same code gives 0.908 % and 21.9 ppm/C (model figures).
+``make model-sweep`` runs the model alone with its defaults over 1.8 to 5.5 V, -40 to 125 C and all 64 codes, and writes ``build/model_sweep.txt``. One run on revision a0d6bba picked code 5 as nearest the 1.219 V trim target at 27 C and 3.3 V, with a trimmed error of 0.865 % (10.46 mV) and 31.3 ppm/C of drift at 3.3 V. With the kit's resistor coefficient the same code gives 0.896 % and 21.7 ppm/C (model figures).
 
 Layout
 ------
@@ -651,7 +660,7 @@ Layout
 
 Magic extracts the layout with capacitance only, and ``make extracted`` joins the series resistor stripes and the parallel transistor fingers of its netlist into one instance each (``nitstay/merge.py``), as the schematic lists them, because every kit device costs time at each step of a transient: with the 32 resistor units of the bandgap core as separate instances, one trim testbench run at tt took 59 s against 34 s (schematic core, one-off runs). Couplings under 1 fF are moved to ground on both of their nets, which keeps each net's total and took 8 % off a trim testbench run at tt (one-off runs side by side). The joined netlist, ``build/layout/core.spice``, is what every testbench simulates in place of the core's schematic (``signoff/nitstay.toml``), and what ``signoff/core.toml`` holds to the drawn core's own row. A planted fault (``tests/cases/fault_layout_r1_joint.patch``) cuts the bridge between the two R1 stripes, and LVS must refuse it.
 
-The figures below are signoff's, from ``signoff/core.toml`` in the run of revision 1d6b4fe.
+The figures below are signoff's, from ``signoff/core.toml`` in the run of revision 30389a3.
 
 .. list-table::
    :header-rows: 1

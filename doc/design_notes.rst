@@ -787,3 +787,20 @@ now takes kick_on, an inverter on vref_ok, which is at VSS while VREF is good:
 from 1.2210 to 1.2158 V with code 05H (signoff sim, schematic reset block).
 The kick still restarts the zero-current state: the collapse testbench resets
 within 0.40 to 1.35 us and releases again at every corner.
+
+Code 20H reload near the rising threshold
+-----------------------------------------
+
+In the brown-out testbench's slow 20H runs, where VDD rests 5 to 6 mV above
+the rising threshold after the 1 mV/us ramp, RSTB rose, code 20H loaded 19 us
+later, and RSTB fell again within about 0.14 us, at every corner (clean-clone
+run of 30389a3). The load switches the comparator's reference from tap_0 to
+tap_m4 (0.272 of VREF) at once, while VREF needs microseconds to fall by the
+code; until it has, the reference stands 8.9 % high, which reads as VDD below
+the falling threshold for any VDD under about 1.74 V. The release clears, the
+trim returns to 00H, and after the next hold the part releases and loads
+again. At ff_hot the run ends between a release and its load, so
+brownout_reload counts one missed load; at tt and ss_cold it ends just after
+a load and counts none. The tap, or its effect on the comparator, must follow
+VREF rather than lead it; this is not built, and brownout_reload stays in
+``signoff/pending``.

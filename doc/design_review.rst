@@ -295,12 +295,11 @@ trim as schematics) unless the row says otherwise.
        fed from VREF balance at about 0.8 to 1.0 V, a pair biased from VDD
        through 20 Mohm reads them, and a collapsed VREF clears the release
        latch and pulls VPB down to restart the core. Over the brown-out
-       runs RSTB is never high with VREF outside 1 % for more than
-       0.23 us (slopes above 0.2 V/us left out) or outside 10 % for more
-       than 0 us. With VREF shorted or the core forced to zero current
-       after release, RSTB falls within 1.5 us (tt and ss_cold; the ff_hot run
-       settled on a false solution before the forcing). Figures of H11 to
-       W4 come from the clean-clone run of 5677c8a.
+       runs RSTB is never high with VREF outside 1 % (slopes above
+       0.2 V/us left out) or outside 10 %. With VREF shorted or the core
+       forced to zero current after release, RSTB falls within 1.3 us at
+       every corner. Figures of H11 to H17 come from the clean-clone run
+       of 30389a3.
      - brownout_valid, brownout_collapse, collapse_reset, fault
        fault_collapse_latch
    * - H12
@@ -309,7 +308,7 @@ trim as schematics) unless the row says otherwise.
      - Each tap sits at 0.25 of VREF over the geometric middle of the ratio
        that its group of codes gives over -40 to 125 C, the end taps for
        codes 1FH and 20H alone, and the base hysteresis went from about 97
-       to 73 mV. At 1 mV/us with a loaded code: 36.5 to 109.4 mV over the corners.
+       to 73 mV. At 1 mV/us with a loaded code: 36.7 to 110.7 mV over the corners.
      - brownout_hysteresis_1f_slow, brownout_hysteresis_20_slow,
        por_hysteresis
    * - H13, H14
@@ -327,7 +326,7 @@ trim as schematics) unless the row says otherwise.
        the 10 us ramp to 5.5 V.
      - minor
      - The peak is printed (vref_peak_v) and stated in the datasheet. It is
-       now 2.78 V there and 1.34 V at most on the 300 us ramps, because
+       now 2.61 V there and 1.34 V at most on the 300 us ramps, because
        the start-up pulls VPB down against the compensation capacitor
        while VDD still ramps. The goal of 1.5 V is not met on the fast
        ramps; a larger bypass resistor lowers the peak (2.31 V at
@@ -340,7 +339,8 @@ trim as schematics) unless the row says otherwise.
      - 24 dB is gated (a ramp time constant of 0.1 us), 35 dB stays the
        stretch goal, and the 0.93 V/us falls are left to the collapse
        tier of the validity rows. The worst point now gives 72 ns.
-     - supply_rejection, psrr (stretch, 30.7 dB at ss_cold)
+     - supply_rejection, psrr (stretch, 30.2 dB at ss_cold in the run of
+       30389a3)
    * - W3
      - A 1 % test of REG cannot be built and would trip on every code load.
      - serious
@@ -361,8 +361,9 @@ trim as schematics) unless the row says otherwise.
      - The trim testbench holds a code longer only after a carry and runs
        at a time-step tolerance of 20, which took it from 67.1 to 42.4 CPU
        minutes; the clean-clone run of 1d6b4fe took 133.7 CPU minutes
-       (159.1 for a395303). The reset, trim and CURV-high additions are
-       still to come.
+       (159.1 for a395303), and that of 30389a3, with the collapse and
+       release testbenches, 104.3. The drawn reset and trim and the
+       CURV-high additions are still to come.
      - README, CI time
    * - H16
      - At ff_hot on the 10 us ramp to 5.5 V the hold restart emptied the

@@ -177,18 +177,18 @@ XMCIP vref_ok vref_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as
 XMCIN vref_ok vref_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * restart kick: while VREF is collapsed, pull VPB down as the start-up bypass does, because a core held
-* at zero current with VDD up kept formed high and its start-up off (vref 0.18 V, ss cold).
-* The kick takes a full-swing level, because vref_low rests near 0.5 V while VREF is good and
-* opened the kick by up to 16 nA at 125 C
+* at zero current with VDD up keeps formed high and its start-up off (vref 0.18 V, ss cold).
+* The kick's gate takes a full-swing level, because vref_low rests near 0.5 V while VREF is good,
+* which a 5 V nmos conducts at 125 C
 XMKIP kick_on vref_ok VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
 XMKIN kick_on vref_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKICK kick kick_on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for low leakage once off
 XRKICK VPB kick VSS sky130_fd_pr__res_xhigh_po w=0.35 l=540 ; 4 mohm, about 0.25 ua from vpb at 1.8 V
 
 * delayed release
-* the timer is emptied only after the latch holds by itself. Taken from release_n, the restart turned on
-* one pmos threshold below VDD, long before the latch had set, emptied the timer under it and withdrew
-* the set, so that at 5.5 V the latch and the timer oscillated and RSTB never rose
+* the timer is emptied only after the latch holds by itself. A restart that acts while release_n is
+* still falling, as one pmos threshold below VDD would, empties the timer under the latch and
+* withdraws the set
 XRRD RELEASE release_slow VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm
 XCRD release_slow VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, about 0.3 us with XRRD, ten times the slowest set
 XMI7P release_late_n release_slow VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, full swing

@@ -1,11 +1,10 @@
 import pytest
 
-from nitstay.release import release_figures, rising_edges
+from nitstay.release import PHASES, release_figures, rising_edges
 
 VDD = 5.5
 VDDL = 1.8
 STEP = 10e-9
-PHASES = (("powerup", 0.0), ("recovery", 70e-6))
 
 
 def run(release_edges=((34e-6, None),), rstb_rises=(34.01e-6,), dip=(72e-6, 87e-6), stop=140e-6):
